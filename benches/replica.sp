@@ -32,6 +32,8 @@ vcf vcmfb 0 0.33
 
 .control
 set num_threads=1
+let gms = vector(3)
+let n = 0
 foreach t -40 27 85
   option temp = $t
   op
@@ -51,7 +53,12 @@ foreach t -40 27 85
   let vcm_v = $vcm_op
   echo temp $t
   print chord_factor gm_ratio unit_gm_us drop_mv vcm_v
+  let gms[n] = unit_gm_us
+  let n = n + 1
 end
+* worst change of the unit slice's gm from its 27 C value
+let gm_drift_pct = 100*vecmax(abs(gms/gms[1] - 1))
+print gm_drift_pct
 .endc
 
 .end

@@ -25,7 +25,7 @@ cwvbn vbn vss 100f
 cwvbp vbp vss 100f
 cwvcm vcm vss 100f
 
-* tail monitor: the replica's tail device and switch, drain held at the pair's common source
+* tail monitor: a unit tail and its switch on vbn, drain held near the pairs' common source
 xmon dmon vbn smon vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsw smon vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vmon dsrc dmon 0
@@ -47,9 +47,13 @@ foreach r 1e-6 100e-6
   tran 10n $&tstop uic
   let itail = i(vmon)
   meas tran ifinal avg itail from=$&tfrom to=$&tstop
-  let err = abs(itail/ifinal - 1)
-  meas tran tsettle when err=0.01 cross=last
-  let settle_us = max(tsettle - t95, 0)*1e6
+  if ifinal < 1e-6
+    let settle_us = 1000
+  else
+    let err = abs(itail/ifinal - 1)
+    meas tran tsettle when err=0.01 cross=last
+    let settle_us = max(tsettle - t95, 0)*1e6
+  end
   let ifinal_ua = ifinal*1e6
   print settle_us ifinal_ua
 end

@@ -11,13 +11,13 @@ cell = Cell("bias_amp", [("inp", "in"), ("inn", "in"), ("out", "out"), ("vbp", "
             note="Two-stage Miller amplifier, out rises with inp - inn.")
 
 # bias from vbp
-cell.pmos("MPB", "nb", "vbp", "vdd", "2u", "1u", note="half a unit tail")
+cell.pmos("MPB", "nb", "vbp", "vdd", "2u", "1u", note="about half a unit tail")
 cell.nmos("MNB", "nb", "nb", "vss", "2u", "2u", note="bias diode, slice tail L")
 
 # input pair, weak inversion
 cell.nmos("M1", "da", "inn", "tail", "64u", "8u", ng="16", note="W*L 512 um2, 0.25 mV pair offset")
 cell.nmos("M2", "o1", "inp", "tail", "64u", "8u", ng="16")
-cell.nmos("MTA", "tail", "nb", "vss", "1u", "2u", note="about 1.7 uA, low gm1 keeps Cc small")
+cell.nmos("MTA", "tail", "nb", "vss", "1u", "2u", note="about 2 uA, low gm1 keeps Cc small")
 
 # active load, long and narrow so it adds little offset
 cell.pmos("M3", "da", "da", "vdd", "16u", "8u", ng="4", note="weak inversion keeps o1 high enough for the pair at ss, W*L 128 um2")
@@ -25,7 +25,7 @@ cell.pmos("M4", "o1", "da", "vdd", "16u", "8u", ng="4")
 
 # output stage
 cell.pmos("M5", "out", "o1", "vdd", "32u", "4u", ng="8", note="four times the load's W/L at four times its current")
-cell.nmos("M6", "out", "nb", "vss", "2u", "2u", note="sink, 3.3 uA")
+cell.nmos("M6", "out", "nb", "vss", "2u", "2u", note="sink, about 4.5 uA")
 
 # Miller compensation with nulling resistor
 cell.capacitor("CC", "out", "cz", "50u", "50u", note="about 3.7 pF")

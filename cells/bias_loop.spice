@@ -17,8 +17,8 @@ xvcm vcm vbp vdd vss vcm_ref
 * decoupling of the tail line, about 2 pF
 xcdn vbn vss cap_cmim w=36u l=36u
 
-* about 2.4 pF on the tap, so a step of the reference current moves the tap about as fast as x
-xctap tap vss cap_cmim w=40u l=40u
+* about 2.4 pF from the tap to vcm, so a step of the reference current moves the tap about as fast as x
+xctap tap vcm cap_cmim w=40u l=40u
 
 * estimated wire loads, 0.2 fF per um
 cwx x vss 20f

@@ -12,11 +12,11 @@ cell = Cell("startup", [("vbn", "inout"), ("vbp", "inout"), ("sense", "in"), ("v
 # sense diode and release
 cell.nmos("MSD", "sense", "sense", "vss", "1u", "4u", note="takes the replica's sense current")
 cell.nmos("MKD", "kick", "sense", "vss", "4u", "4u", note="four times the sense current against the pull-up")
-cell.pmos("MPU", "kick", "vss", "vdd", "0.3u", "20u", note="weak pull-up, about 0.3 uA")
+cell.pmos("MPU", "kick", "vss", "vdd", "0.3u", "20u", note="weak pull-up, about 0.5 uA")
 
 # kick
-cell.nmos("MKN", "vdd", "kick", "vbn", "0.5u", "2u", note="follower, pushes vbn up by a few uA only")
-cell.nmos("MKP", "vbp", "kick", "vss", "0.5u", "2u", note="pulls vbp down, wakes vcm and the amplifier bias")
+cell.nmos("MKN", "vdd", "kick", "vbn", "1u", "0.5u", note="follower, strong enough to beat the amplifier's sink while x lags the tap")
+cell.nmos("MKP", "vbp", "kick", "vss", "0.3u", "4u", note="about 1 uA out of vbp, wakes vcm and keeps the amplifier bias low")
 
 cell.wire("CW0", "kick", "1f")
 

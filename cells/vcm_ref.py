@@ -10,7 +10,7 @@ cell = Cell("vcm_ref", [("vcm", "out"), ("vbp", "in"), ("vdd", "inout"), ("vss",
             note="vcm is an NMOS gate-source voltage at the pair's current density times (1 + R1/R2), so the drop above it holds within a few tens of mV from -40 to 85 C.")
 
 cell.pmos("MP", "vcm", "vbp", "vdd", "4u", "1u", note="one unit tail from vbp, the trim current adds 0.6 of one")
-cell.nmos("MN", "vcm", "g", "vss", "2.8u", "0.5u", ng="2", note="about 9 uA at twice the pair current density")
+cell.nmos("MN", "vcm", "g", "vss", "2.8u", "0.5u", ng="2", note="about 12 uA, twice the pair current density")
 cell.resistor("R1", "vcm", "g", "0.5u", "36u", model="rhigh", note="R1/R2 0.5 sets the drop, one material so the ratio holds")
 cell.resistor("R2", "g", "vss", "0.5u", "73u", model="rhigh", note="about 200 kOhm, 2 uA")
 cell.capacitor("CV", "vcm", "vss", "26u", "26u", note="about 1 pF")
