@@ -1,4 +1,4 @@
-"""Loop gain from two injections at one break point, and its phase margin."""
+"""Loop gain from two injections at one break point, and its phase and gain margins."""
 
 import numpy as np
 
@@ -7,7 +7,10 @@ from ._checks import finite_array
 
 
 def _complex_array(values, name):
-    array = np.asarray(values, dtype=complex)
+    try:
+        array = np.asarray(values, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
     if array.ndim != 1 or array.size < 2:
         raise MeasureError(f"{name} must be a one-dimensional sweep of at least two points")
     if not np.all(np.isfinite(array)):
@@ -21,7 +24,8 @@ def loop_gain(v_series, i_series, v_shunt, i_shunt):
     A zero-volt probe sits between the driving side (x) and the loaded side (y) of the loop.
     Run one puts 1 V in the probe, run two injects 1 A into y with the probe at 0 V. Each run gives
     the voltage at y and the probe current from x to y. The driver is v_x = -A v_y - Zd i and the
-    load v_y = Zl i, so T = A Zl / (Zl + Zd) with every loading effect kept.
+    load v_y = Zl i, so T = A Zl / (Zl + Zd) with every loading effect kept. The load must see the
+    driver only through the probe, which holds where the break is placed at an amplifier's output.
     """
     v1, i1 = _complex_array(v_series, "v_series"), _complex_array(i_series, "i_series")
     v2, i2 = _complex_array(v_shunt, "v_shunt"), _complex_array(i_shunt, "i_shunt")
@@ -36,27 +40,60 @@ def loop_gain(v_series, i_series, v_shunt, i_shunt):
     return (one_plus_a - 1) * load_impedance / (load_impedance + driver_impedance)
 
 
-def phase_margin(freq, gain):
-    """(phase margin in degrees, unity-gain frequency) at the first falling crossing of |T| = 1."""
+def _bode(freq, gain):
     freq = finite_array(freq, "freq")
     gain = _complex_array(gain, "gain")
     if freq.size != gain.size:
         raise MeasureError(f"freq has {freq.size} points but the loop gain has {gain.size}")
     if not np.all(np.diff(freq) > 0) or freq[0] <= 0:
         raise MeasureError("freq must be positive and strictly increasing")
+    if np.any(gain == 0):
+        raise MeasureError("the loop gain is exactly zero at some frequency")
 
     magnitude_db = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if magnitude_db[0] <= 0:
-        raise MeasureError(f"the loop gain is {magnitude_db[0]:.1f} dB at the sweep start, so no crossing lies in it")
     if abs(phase[0]) > 90:
         raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees: positive feedback, or a probe the wrong way round")
+    return freq, magnitude_db, phase
+
+
+def _crossing(freq, values, index, level):
+    # linear in the values, logarithmic in frequency, between index and index + 1
+    fraction = (values[index] - level) / (values[index] - values[index + 1])
+    log_f = np.log(freq[index]) + fraction * (np.log(freq[index + 1]) - np.log(freq[index]))
+    return fraction, float(np.exp(log_f))
+
+
+def phase_margin(freq, gain):
+    """(phase margin in degrees, unity-gain frequency) at the first falling crossing of |T| = 1."""
+    freq, magnitude_db, phase = _bode(freq, gain)
+    if magnitude_db[0] <= 0:
+        raise MeasureError(f"the loop gain is {magnitude_db[0]:.1f} dB at the sweep start, so no crossing lies in it")
 
     falling = np.flatnonzero((magnitude_db[:-1] > 0) & (magnitude_db[1:] <= 0))
     if falling.size == 0:
         raise MeasureError("the loop gain never falls through 0 dB within the sweep")
     k = falling[0]
-    fraction = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
-    log_f = np.log(freq[k]) + fraction * (np.log(freq[k + 1]) - np.log(freq[k]))
+    fraction, crossing = _crossing(freq, magnitude_db, k, 0.0)
     crossing_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
-    return 180.0 + crossing_phase, float(np.exp(log_f))
+    return 180.0 + crossing_phase, crossing
+
+
+def gain_margin(freq, gain):
+    """(gain margin in dB, frequency) at the first fall of the phase of T through -180 degrees.
+
+    The margin is -20 log10 |T| there, so it is negative when the loop still has gain at that point.
+    A sweep in which the phase never reaches -180 degrees gives no margin and raises MeasureError;
+    the sweep must then be extended rather than the loop taken as safe.
+    """
+    freq, magnitude_db, phase = _bode(freq, gain)
+    falling = np.flatnonzero((phase[:-1] > -180) & (phase[1:] <= -180))
+    if falling.size == 0:
+        raise MeasureError(
+            f"the phase of the loop gain never reaches -180 degrees up to {freq[-1]:.3g} Hz "
+            f"(lowest {phase.min():.0f} degrees), so the gain margin is not measured"
+        )
+    k = falling[0]
+    fraction, crossing = _crossing(freq, phase, k, -180.0)
+    crossing_db = magnitude_db[k] + fraction * (magnitude_db[k + 1] - magnitude_db[k])
+    return float(-crossing_db), crossing

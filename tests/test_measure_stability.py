@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.stability import loop_gain, phase_margin
+from measure.stability import gain_margin, loop_gain, phase_margin
 
 
 def two_runs(gain, driver, load):
@@ -86,3 +86,37 @@ def test_garbled_input_is_refused():
         phase_margin(FREQ[:-1], two_pole(FREQ, 100, 1e4, 1e7))
     with pytest.raises(MeasureError):
         loop_gain([1, 2], [1, 2], [1, 2], [1])
+
+
+def three_pole(freq, dc_gain, pole):
+    return dc_gain / (1 + 1j * freq / pole) ** 3
+
+
+@pytest.mark.parametrize("dc_gain", [2.0, 4.0, 16.0])
+def test_gain_margin_of_three_equal_poles(dc_gain):
+    # the phase reaches -180 degrees at sqrt(3) times the pole, where |T| is dc_gain / 8
+    margin, crossing = gain_margin(FREQ, three_pole(FREQ, dc_gain, 1e5))
+    assert crossing == pytest.approx(np.sqrt(3) * 1e5, rel=1e-3)
+    assert margin == pytest.approx(20 * np.log10(8 / dc_gain), abs=0.02)
+
+
+def test_gain_margin_takes_the_first_crossing():
+    # two zeros bring the phase back above -180 degrees and two far poles take it down again
+    s = 1j * FREQ
+    gain = three_pole(FREQ, 4.0, 1e5) * (1 + s / 1e6) ** 2 / (1 + s / 1e8) ** 2
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    assert np.count_nonzero((phase[:-1] > -180) & (phase[1:] <= -180)) == 2
+    margin, crossing = gain_margin(FREQ, gain)
+    assert 1e5 < crossing < 1e6
+    assert margin == pytest.approx(-20 * np.log10(abs(np.interp(crossing, FREQ, np.abs(gain)))), abs=0.05)
+
+
+def test_gain_margin_without_phase_crossing_is_refused():
+    with pytest.raises(MeasureError, match="never reaches -180"):
+        gain_margin(FREQ, two_pole(FREQ, 1000, 1e3, 1e6))
+    with pytest.raises(MeasureError, match="positive feedback"):
+        gain_margin(FREQ, -three_pole(FREQ, 4.0, 1e5))
+    gain = three_pole(FREQ, 4.0, 1e5)
+    gain[5] = np.inf
+    with pytest.raises(MeasureError, match="NaN or infinite"):
+        gain_margin(FREQ, gain)
