@@ -10,8 +10,9 @@ all: cells logic
 
 include rtl/Makefile.inc
 
-# Leaf schematics are typed out from cells/NAME.py; build/sch holds a fresh copy for the rebuilt check.
-schematics: $(LEAF_CELLS:%=build/sch/%.sch)
+# Some leaf schematics are still typed out from a device table, cells/NAME.py; the drawn ones have none.
+TABLE_CELLS := $(basename $(notdir $(wildcard cells/*.py)))
+schematics: $(TABLE_CELLS:%=build/sch/%.sch)
 
 build/sch/%.sch: cells/%.py scripts/schematic.py
 	@mkdir -p build/sch

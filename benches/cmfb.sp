@@ -20,14 +20,14 @@ vt0 t0 0 0
 xbias vbn vbp vcm t4 t3 t2 t1 t0 vdd vss bias_loop
 
 * section A with its input at vcm, as the coupling network holds it
-xa vcm vcm abp_p abp_n alp_p alp_n vbn vbp fb1 fb2 en2 en1 en0 vdd vss biquad_a
+xa vcm vcm abp_p abp_n alp_p alp_n vbn vbp vcm fb1 fb2 en2 en1 en0 vdd vss biquad_a
 xca1 abp_p abp_n vcm drv1 vbn vdd vss cmfb
 xca2 alp_p alp_n vcm drv2 vbn vdd vss cmfb
 cwa1 abp_p vss 40f
 cwa2 abp_n vss 40f
 
 * section B with the channel's output load
-xb abp_p abp_n bbp_p bbp_n blp_p blp_n vbn vbp fb3 fb4 en2 en1 en0 vdd vss biquad_b
+xb abp_p abp_n bbp_p bbp_n blp_p blp_n vbn vbp vcm fb3 fb4 en2 en1 en0 vdd vss biquad_b
 xcb1 bbp_p bbp_n vcm drv3 vbn vdd vss cmfb
 xcb2 blp_p blp_n vcm drv4 vbn vdd vss cmfb
 cob1 bbp_p 0 200f
@@ -43,10 +43,18 @@ ii3 0 fb3 dc 0 ac 0
 vp4 fb4 drv4 dc 0 ac 0
 ii4 0 fb4 dc 0 ac 0
 
+* released start-up and the design's bias voltages as the starting guess
+.nodeset v(xbias.xcore.xstart.kick)=0.01 v(vbn)=0.55 v(vbp)=0.63 v(vcm)=0.566
+.nodeset v(xbias.xcore.x)=0.64 v(xbias.xcore.tap)=0.64
+
 .include ../cells/bias_loop.spice
 .include ../cells/section_a.spice
 .include ../cells/section_b.spice
 .include ../cells/cccii_bank.spice
+
+* Newton fails from these node sets on the present cells and gmin stepping fails after it, so the
+* operating point goes straight to source stepping.
+.option noopiter gminsteps=0
 
 .control
 set num_threads=1
@@ -56,15 +64,16 @@ set wr_vecnames
 foreach b 0 1 2 3
   alterparam band = $b
   reset
+  * alter takes the source name as vp{$k}; the form @vp$k[acmag] is silently ignored
   foreach k 1 2 3 4
-    alter @vp$k[acmag] = 1
-    ac dec 40 1e4 1e9
-    wrdata cmfb_{$b}_{$k}_series.txt v(fb$k) i(vp$k)
-    alter @vp$k[acmag] = 0
-    alter @ii$k[acmag] = 1
-    ac dec 40 1e4 1e9
-    wrdata cmfb_{$b}_{$k}_shunt.txt v(fb$k) i(vp$k)
-    alter @ii$k[acmag] = 0
+    alter vp{$k} acmag = 1
+    ac dec 40 1e4 1e10
+    wrdata cmfb_{$b}_{$k}_series.txt v(fb{$k}) i(vp{$k})
+    alter vp{$k} acmag = 0
+    alter ii{$k} acmag = 1
+    ac dec 40 1e4 1e10
+    wrdata cmfb_{$b}_{$k}_shunt.txt v(fb{$k}) i(vp{$k})
+    alter ii{$k} acmag = 0
   end
 end
 .endc

@@ -21,7 +21,7 @@ eir ir 0 vol='v(xbias.xcore.iref)'
 vsr sr 0 0.3
 
 * unit slice on the same lines, X and Z held at vcm
-xcas vbn vbp vcasn vcasp vdd vss cascode_bias
+xcas vbn vbp vcm vcasn vcasp vdd vss cascode_bias
 xunit vcm xu zu vbn vbp vcasn vcasp vcmfb vdd vdd vss cccii units=1 zratio=1
 exu xu0 0 vol='v(vcm)'
 vxu xu xu0 dc 0 ac 1

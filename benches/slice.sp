@@ -1,6 +1,6 @@
 * CCCII unit slice: transconductance, current ratio, excess phase, output conductance, noise
 
-.param itail=7.2u vcm=0.65
+.param itail=7u vcm=0.6
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -8,12 +8,14 @@ ven en 0 {vdd}
 
 * bias references as the loop provides them
 it vdd vbn {itail}
-xrn vbn vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrn vbn vbn tn vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xrs tn vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 ip vbp 0 {itail}
-xrp vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.68p ad=0.76p ps=5.36u pd=4.76u
-xcas vbn vbp vcasn vcasp vdd vss cascode_bias
+xrp vbp vbp vdd vdd sg13_lv_pmos w=5u l=1u ng=10 as=0.9p ad=0.95p ps=12.4u pd=8.8u
+vcml vcml 0 {vcm}
+xcas vbn vbp vcml vcasn vcasp vdd vss cascode_bias
 ic vdd vcmfb {itail}
-xrc vcmfb vcmfb vss vss sg13_lv_nmos w=6u l=2u ng=2 as=1.02p ad=1.14p ps=8.68u pd=6.76u
+xrc vcmfb vcmfb vss vss sg13_lv_nmos w=3u l=2u ng=10 as=0.54p ad=0.57p ps=7.6u pd=6.8u
 
 * unit slice with Z ratio 1: Y driven, X and Z held at vcm
 vy y 0 {vcm} ac 1

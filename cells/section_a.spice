@@ -1,6 +1,6 @@
 * Section A: lower section at 0.8365 f0, peak gain 2.063
 
-.subckt biquad_a in_p in_n bp_p bp_n lp_p lp_n vbn vbp vcmfb_bp vcmfb_lp en2 en1 en0 vdd vss
+.subckt biquad_a in_p in_n bp_p bp_n lp_p lp_n vbn vbp vcm vcmfb_bp vcmfb_lp en2 en1 en0 vdd vss
 
 * forward pair, Y and X across the band-pass nodes, Z into the low-pass nodes
 xf1 bp_p bp_n lp_p vbn vbp vcasn vcasp vcmfb_lp en2 en1 en0 vdd vss cccii_bank zratio=1
@@ -19,15 +19,15 @@ xcbp bp_p bp_n cap_cmim w=98.94u l=98.94u
 xclp lpc_p lpc_n cap_cmim w=32.13u l=32.13u
 
 * lead resistors with C_LP against the slices' excess phase
-xrlp lp_p lpc_p vss rppd w=1u l=1.9u b=0 m=1
-xrln lp_n lpc_n vss rppd w=1u l=1.9u b=0 m=1
+xrlp lp_p lpc_p vss rppd w=1u l=3.1u b=0 m=1
+xrln lp_n lpc_n vss rppd w=1u l=3.1u b=0 m=1
 
 * tied X nodes held down for the follower loops
 xcxf xfb vss cap_cmim w=18.20u l=18.20u
 xcxi xin vss cap_cmim w=18.20u l=18.20u
 
 * cascode gate lines
-xcas vbn vbp vcasn vcasp vdd vss cascode_bias
+xcas vbn vbp vcm vcasn vcasp vdd vss cascode_bias
 
 * estimated wire loads
 cwbp1 bp_p vss 30f
@@ -42,7 +42,7 @@ cwfb2 vcmfb_lp vss 60f
 .ends
 
 .subckt section_a in_p in_n bp_p bp_n vbn vbp vcm en2 en1 en0 vdd vss
-xcore in_p in_n bp_p bp_n lp_p lp_n vbn vbp vcmfb_bp vcmfb_lp en2 en1 en0 vdd vss biquad_a
+xcore in_p in_n bp_p bp_n lp_p lp_n vbn vbp vcm vcmfb_bp vcmfb_lp en2 en1 en0 vdd vss biquad_a
 
 * common-mode feedback of each node pair
 xcmbp bp_p bp_n vcm vcmfb_bp vbn vdd vss cmfb

@@ -1,6 +1,6 @@
 * Section B: upper section at 1.1955 f0, unity peak gain
 
-.subckt biquad_b in_p in_n bp_p bp_n lp_p lp_n vbn vbp vcmfb_bp vcmfb_lp en2 en1 en0 vdd vss
+.subckt biquad_b in_p in_n bp_p bp_n lp_p lp_n vbn vbp vcm vcmfb_bp vcmfb_lp en2 en1 en0 vdd vss
 
 * forward pair, Y and X across the band-pass nodes, Z into the low-pass nodes
 xf1 bp_p bp_n lp_p vbn vbp vcasn vcasp vcmfb_lp en2 en1 en0 vdd vss cccii_bank zratio=1
@@ -19,15 +19,15 @@ xcbp bp_p bp_n cap_cmim w=82.81u l=82.81u
 xclp lpc_p lpc_n cap_cmim w=26.49u l=26.49u
 
 * lead resistors with C_LP against the slices' excess phase
-xrlp lp_p lpc_p vss rppd w=1u l=3u b=0 m=1
-xrln lp_n lpc_n vss rppd w=1u l=3u b=0 m=1
+xrlp lp_p lpc_p vss rppd w=1u l=4.9u b=0 m=1
+xrln lp_n lpc_n vss rppd w=1u l=4.9u b=0 m=1
 
 * tied X nodes held down for the follower loops
 xcxf xfb vss cap_cmim w=18.20u l=18.20u
 xcxi xin vss cap_cmim w=18.20u l=18.20u
 
 * cascode gate lines
-xcas vbn vbp vcasn vcasp vdd vss cascode_bias
+xcas vbn vbp vcm vcasn vcasp vdd vss cascode_bias
 
 * estimated wire loads
 cwbp1 bp_p vss 30f
@@ -42,7 +42,7 @@ cwfb2 vcmfb_lp vss 60f
 .ends
 
 .subckt section_b in_p in_n bp_p bp_n vbn vbp vcm en2 en1 en0 vdd vss
-xcore in_p in_n bp_p bp_n lp_p lp_n vbn vbp vcmfb_bp vcmfb_lp en2 en1 en0 vdd vss biquad_b
+xcore in_p in_n bp_p bp_n lp_p lp_n vbn vbp vcm vcmfb_bp vcmfb_lp en2 en1 en0 vdd vss biquad_b
 
 * common-mode feedback of each node pair
 xcmbp bp_p bp_n vcm vcmfb_bp vbn vdd vss cmfb

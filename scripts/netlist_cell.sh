@@ -21,8 +21,11 @@ open(wrapper, "w").write("\n".join(lines) + "\n")
 PY
 
 cd "$work"
+rm -f "wrap_$name.spice"
 xschem --rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc" -n -s -q -x \
   --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$root/cells" -o "$work" "wrap_$name.sch" > xschem.log 2>&1 || true
+# xschem's exit status is not reliable in batch mode, so the fresh netlist itself is the check
+[ -s "wrap_$name.spice" ] || { cat xschem.log; echo "netlist_cell: xschem wrote no netlist for $name"; exit 1; }
 python3 - "$work/wrap_$name.spice" "$root/build/cells/$name.spice" "$name" <<'PY'
 import re, sys
 source, target, name = sys.argv[1:]
