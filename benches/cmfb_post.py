@@ -1,4 +1,4 @@
-"""Phase margin of every common-mode loop in every band, from the two injection runs of benches/cmfb.sp."""
+"""Phase and gain margin of every common-mode loop in every band, from the two injection runs of benches/cmfb.sp."""
 
 import os
 import pathlib
@@ -17,14 +17,20 @@ def probe(folder, name, loop):
 
 
 def main(folder):
+    # each band prints its four loops in the order of LOOPS
     for band in range(4):
         for loop in LOOPS:
             freq, v_series, i_series = probe(folder, f"cmfb_{band}_{loop}_series.txt", loop)
-            _, v_shunt, i_shunt = probe(folder, f"cmfb_{band}_{loop}_shunt.txt", loop)
+            freq_shunt, v_shunt, i_shunt = probe(folder, f"cmfb_{band}_{loop}_shunt.txt", loop)
+            if freq.size != freq_shunt.size or not (freq == freq_shunt).all():
+                raise SystemExit(f"cmfb_post: band {band}, {LOOPS[loop]}: the two injection runs have different sweeps")
             gain = stability.loop_gain(v_series, i_series, v_shunt, i_shunt)
             margin, crossing = stability.phase_margin(freq, gain)
+            gain_margin, phase_crossing = stability.gain_margin(freq, gain)
             print(f"phase_margin_deg = {margin:.1f}")
             print(f"unity_mhz = {crossing / 1e6:.3f}")
+            print(f"gain_margin_db = {gain_margin:.1f}")
+            print(f"phase_crossing_mhz = {phase_crossing / 1e6:.1f}")
 
 
 if __name__ == "__main__":

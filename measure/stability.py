@@ -64,8 +64,15 @@ def _crossing(freq, values, index, level):
     return fraction, float(np.exp(log_f))
 
 
-def phase_margin(freq, gain):
-    """(phase margin in degrees, unity-gain frequency) at the first falling crossing of |T| = 1."""
+def phase_margin(freq, gain, wrap=False):
+    """(phase margin in degrees, unity-gain frequency) at the first falling crossing of |T| = 1.
+
+    The phase is followed continuously from the sweep start, so a margin outside -180 to 180 degrees
+    means that the phase turned by more than half a turn above its start, and raises MeasureError.
+    With wrap, the phase at the crossing is instead taken modulo one turn. That suits a fast local loop
+    whose phase turns at low frequency through slower loops that share its break; the margin then only
+    gives the distance of the crossing from -1.
+    """
     freq, magnitude_db, phase = _bode(freq, gain)
     if magnitude_db[0] <= 0:
         raise MeasureError(f"the loop gain is {magnitude_db[0]:.1f} dB at the sweep start, so no crossing lies in it")
@@ -75,8 +82,15 @@ def phase_margin(freq, gain):
         raise MeasureError("the loop gain never falls through 0 dB within the sweep")
     k = falling[0]
     fraction, crossing = _crossing(freq, magnitude_db, k, 0.0)
-    crossing_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
-    return 180.0 + crossing_phase, crossing
+    margin = 180.0 + phase[k] + fraction * (phase[k + 1] - phase[k])
+    if wrap:
+        margin = 180.0 - (180.0 - margin) % 360.0
+    elif not -180.0 < margin <= 180.0:
+        raise MeasureError(
+            f"the phase at the unity crossing gives a margin of {margin:.0f} degrees: it turned by more than "
+            "half a turn above the sweep start, so the loop is not a plain negative-feedback loop"
+        )
+    return float(margin), crossing
 
 
 def gain_margin(freq, gain):

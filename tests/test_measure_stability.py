@@ -120,3 +120,25 @@ def test_gain_margin_without_phase_crossing_is_refused():
     gain[5] = np.inf
     with pytest.raises(MeasureError, match="NaN or infinite"):
         gain_margin(FREQ, gain)
+
+
+def test_phase_turned_by_a_turn():
+    # an all-pass pair below the crossing adds a full turn of phase and no gain
+    s = 1j * FREQ / 1e4
+    plain = two_pole(FREQ, 1000, 1e3, 1e6)
+    turned = plain * ((1 + s) / (1 - s)) ** 2
+    expected, crossing = phase_margin(FREQ, plain)
+    with pytest.raises(MeasureError, match="half a turn"):
+        phase_margin(FREQ, turned)
+    margin, at = phase_margin(FREQ, turned, wrap=True)
+    assert margin == pytest.approx(expected + 4 * np.degrees(np.arctan(crossing / 1e4)) - 360, abs=0.2)
+    assert at == pytest.approx(crossing, rel=1e-6)
+    assert phase_margin(FREQ, plain, wrap=True) == pytest.approx((expected, crossing))
+
+
+def test_wrapped_margin_keeps_its_sign():
+    # three equal poles with a gain of 16 cross unity past -180 degrees
+    margin, _ = phase_margin(FREQ, three_pole(FREQ, 16.0, 1e5), wrap=True)
+    unity = 1e5 * np.sqrt(16 ** (2 / 3) - 1)
+    assert margin == pytest.approx(180 - 3 * np.degrees(np.arctan(unity / 1e5)), abs=0.2)
+    assert margin < 0
