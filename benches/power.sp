@@ -41,18 +41,19 @@ xdut in_p in_n out_p out_n band1 band0 t4 t3 t2 t1 t0 clk rst_n vdd vss filter
 .include ../cells/section_b.spice
 .include ../cells/cccii_bank.spice
 
-.save i(vdd) v(vdd) v(xdut.en2) v(xdut.en1) v(xdut.en0)
+.save i(vdd) v(vdd) v(band1) v(band0) v(xdut.en2) v(xdut.en1) v(xdut.en0)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 2n 10u uic
 let supply = -v(vdd)*i(vdd)
 meas tran power_w avg supply from=8u to=10u
 let power_mw = power_w*1e3
 print power_mw
-meas tran en2_end find v(xdut.en2) at=10u
-meas tran en1_end find v(xdut.en1) at=10u
-meas tran en0_end find v(xdut.en0) at=10u
+* the post script holds the enables to the band pins
+wrdata power_logic.txt v(vdd) v(band1) v(band0) v(xdut.en2) v(xdut.en1) v(xdut.en0)
 .endc
 
 .end

@@ -112,7 +112,7 @@ xdut in_p in_n out_p out_n band1 band0 t4 t3 t2 t1 t0 clk rst_n vdd vss filter
 .include ../cells/section_b.spice
 .include ../cells/cccii_bank.spice
 
-.save v(out_p) v(out_n) v(xdut.en2) v(xdut.en1) v(xdut.en0)
+.save v(out_p) v(out_n) v(in_p) v(in_n) v(vdd) v(band1) v(band0) v(xdut.en2) v(xdut.en1) v(xdut.en0)
 
 .control
 set num_threads=1
@@ -120,7 +120,8 @@ set wr_singlescale
 set wr_vecnames
 tran 2n 29.4u uic
 let vout = v(out_p)-v(out_n)
-wrdata switching.txt vout
+let vin = v(in_p)-v(in_n)
+wrdata switching.txt vout vin v(vdd) v(band1) v(band0) v(xdut.en2) v(xdut.en1) v(xdut.en0)
 .endc
 
 .end

@@ -40,13 +40,17 @@ def amplitude_envelope(t, v, frequency, t_start, periods=2, steps_per_period=8):
 
 
 def envelope_settle_time(
-    t, v, frequency, t_event, tolerance_db=1.0, final_window=None, periods=2
+    t, v, frequency, t_event, expected_amplitude, tolerance_db=1.0,
+    final_window=None, periods=2, expected_tolerance_db=3.0
 ):
     """Time after t_event from which the envelope stays within tolerance_db of
     its final value to the end of the record.
 
     The final value is one fit over the last final_window seconds (default
-    five periods of the tone).
+    five periods of the tone). It must lie within expected_tolerance_db of
+    expected_amplitude, the amplitude that the new state should give. A record
+    judged only against its own end reads as settled when nothing switched at
+    all, for example a band that stayed where it was.
     """
     t = finite_array(t, "t")
     v = finite_array(v, "v")
@@ -57,8 +61,10 @@ def envelope_settle_time(
     frequency = finite_number(frequency, "frequency")
     t_event = finite_number(t_event, "t_event")
     tolerance_db = finite_number(tolerance_db, "tolerance_db")
-    if frequency <= 0 or tolerance_db <= 0:
-        raise MeasureError("frequency and tolerance_db must be positive")
+    expected_amplitude = finite_number(expected_amplitude, "expected_amplitude")
+    expected_tolerance_db = finite_number(expected_tolerance_db, "expected_tolerance_db")
+    if frequency <= 0 or tolerance_db <= 0 or expected_amplitude <= 0 or expected_tolerance_db <= 0:
+        raise MeasureError("frequency, expected_amplitude and both tolerances must be positive")
     if final_window is None:
         final_window = 5 / frequency
     final_window = finite_number(final_window, "final_window")
@@ -78,6 +84,12 @@ def envelope_settle_time(
     times, envelope = amplitude_envelope(t, v, frequency, t_event, periods)
     if final_amplitude <= 1e-6 * np.ptp(v) or np.ptp(v) == 0:
         raise MeasureError("final tone amplitude is about zero, settling is undefined")
+    final_error_db = 20 * np.log10(final_amplitude / expected_amplitude)
+    if abs(final_error_db) > expected_tolerance_db:
+        raise MeasureError(
+            f"final tone amplitude {final_amplitude:.4g} is {final_error_db:+.1f} dB from the "
+            f"{expected_amplitude:.4g} expected after the event, so the new state was never reached"
+        )
 
     error_db = np.abs(20 * np.log10(np.maximum(envelope, 1e-300) / final_amplitude))
     outside = np.flatnonzero(error_db > tolerance_db)

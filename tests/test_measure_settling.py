@@ -41,21 +41,40 @@ WINDOW_DELAY = 0.016 * (2 / FREQUENCY) ** 2 / TAU
 def test_exponential_envelope(start, final, phase):
     t = non_uniform_time()
     v = switched_tone(t, start, final, phase)
-    settle = envelope_settle_time(t, v, FREQUENCY, EVENT)
+    settle = envelope_settle_time(t, v, FREQUENCY, EVENT, final)
     assert settle == pytest.approx(analytic_settle(start, final) + WINDOW_DELAY, abs=6e-9)
 
 
 def test_looser_tolerance_settles_sooner():
     t = non_uniform_time()
     v = switched_tone(t, 1.0, 0.5)
-    settle = envelope_settle_time(t, v, FREQUENCY, EVENT, tolerance_db=3.0)
+    settle = envelope_settle_time(t, v, FREQUENCY, EVENT, 0.5, tolerance_db=3.0)
     assert settle == pytest.approx(analytic_settle(1.0, 0.5, 3.0) + WINDOW_DELAY, abs=6e-9)
 
 
 def test_no_change_settles_at_once():
     t = non_uniform_time()
     v = switched_tone(t, 0.7, 0.7)
-    assert envelope_settle_time(t, v, FREQUENCY, EVENT) == 0.0
+    assert envelope_settle_time(t, v, FREQUENCY, EVENT, 0.7) == 0.0
+
+
+@pytest.mark.parametrize("start, final", [(0.3, 0.3), (1.0, 0.3), (0.3, 0.15)])
+def test_stuck_state_is_refused(start, final):
+    # the new state should give 1.0; a record that settles elsewhere never switched
+    t = non_uniform_time()
+    v = switched_tone(t, start, final)
+    with pytest.raises(MeasureError, match="never reached"):
+        envelope_settle_time(t, v, FREQUENCY, EVENT, 1.0)
+
+
+@pytest.mark.parametrize("expected", [0.5 * 10 ** (2.9 / 20), 0.5 * 10 ** (-2.9 / 20)])
+def test_expected_amplitude_tolerance(expected):
+    t = non_uniform_time()
+    v = switched_tone(t, 1.0, 0.5)
+    settle = envelope_settle_time(t, v, FREQUENCY, EVENT, expected)
+    assert settle == pytest.approx(analytic_settle(1.0, 0.5) + WINDOW_DELAY, abs=6e-9)
+    with pytest.raises(MeasureError, match="never reached"):
+        envelope_settle_time(t, v, FREQUENCY, EVENT, expected, expected_tolerance_db=2.5)
 
 
 def test_envelope_of_steady_tone():
@@ -69,37 +88,41 @@ def test_envelope_of_steady_tone():
 def test_never_settles():
     t = non_uniform_time()
     v = np.sin(2 * np.pi * FREQUENCY * t) * np.exp((t - STOP) / 0.2e-6)
+    # the fit over the last five periods averages the rising envelope to about 0.16
     with pytest.raises(MeasureError, match="never settles"):
-        envelope_settle_time(t, v, FREQUENCY, EVENT)
+        envelope_settle_time(t, v, FREQUENCY, EVENT, 0.16)
 
 
 def test_final_amplitude_zero():
     t = non_uniform_time()
     v = 0.1 + np.where(t < EVENT, np.sin(2 * np.pi * FREQUENCY * t), 0.0)
     with pytest.raises(MeasureError, match="about zero"):
-        envelope_settle_time(t, v, FREQUENCY, EVENT)
+        envelope_settle_time(t, v, FREQUENCY, EVENT, 1.0)
     with pytest.raises(MeasureError, match="about zero"):
-        envelope_settle_time(t, np.full(t.size, 0.6), FREQUENCY, EVENT)
+        envelope_settle_time(t, np.full(t.size, 0.6), FREQUENCY, EVENT, 1.0)
 
 
 def test_record_too_short():
     t = non_uniform_time(stop=1.6e-6)
     v = switched_tone(t, 1.0, 0.5)
     with pytest.raises(MeasureError, match="too short"):
-        envelope_settle_time(t, v, FREQUENCY, EVENT)
+        envelope_settle_time(t, v, FREQUENCY, EVENT, 0.5)
     with pytest.raises(MeasureError, match="outside"):
-        envelope_settle_time(t, v, FREQUENCY, 2e-6)
+        envelope_settle_time(t, v, FREQUENCY, 2e-6, 0.5)
 
 
 def test_bad_inputs():
     t = non_uniform_time()
     v = switched_tone(t, 1.0, 0.5)
     with pytest.raises(MeasureError):
-        envelope_settle_time(t, v[:-1], FREQUENCY, EVENT)
+        envelope_settle_time(t, v[:-1], FREQUENCY, EVENT, 0.5)
     with pytest.raises(MeasureError, match="whole number"):
-        envelope_settle_time(t, v, FREQUENCY, EVENT, periods=1)
+        envelope_settle_time(t, v, FREQUENCY, EVENT, 0.5, periods=1)
     with pytest.raises(MeasureError, match="time step too coarse"):
-        envelope_settle_time(t[::10], v[::10], FREQUENCY, EVENT)
+        envelope_settle_time(t[::10], v[::10], FREQUENCY, EVENT, 0.5)
+    for expected in (0.0, -0.5, np.nan, None):
+        with pytest.raises(MeasureError):
+            envelope_settle_time(t, v, FREQUENCY, EVENT, expected)
     v[100] = np.nan
     with pytest.raises(MeasureError):
-        envelope_settle_time(t, v, FREQUENCY, EVENT)
+        envelope_settle_time(t, v, FREQUENCY, EVENT, 0.5)
