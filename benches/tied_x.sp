@@ -1,0 +1,83 @@
+* Follower loops at the tied X nodes of both sections and at the replica's X port: loop gain by two injections, every band
+
+.param band=0 trim_code=16
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* band enables 010 011 100 110 as the controller's flops drive them, trim pins static
+ven2 en2_drv 0 {band>=2 ? vdd : 0}
+ven1 en1_drv 0 {band!=2 ? vdd : 0}
+ven0 en0_drv 0 {band==1 ? vdd : 0}
+ren2 en2_drv en2 1k
+ren1 en1_drv en1 1k
+ren0 en0_drv en0 1k
+vt4 t4 0 {vdd*floor(trim_code/16)}
+vt3 t3 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+vt2 t2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+vt1 t1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vt0 t0 0 {vdd*(trim_code-2*floor(trim_code/2))}
+
+* the channel's bias and sections, inputs at vcm as the coupling network holds them
+xbias vbn vbp vcm t4 t3 t2 t1 t0 vdd vss bias_loop
+xa vcm vcm mid_p mid_n vbn vbp vcm en2 en1 en0 vdd vss section_a
+xb mid_p mid_n out_p out_n vbn vbp vcm en2 en1 en0 vdd vss section_b
+cop out_p 0 200f
+con out_n 0 200f
+
+* Loops opened by benches/tied_x_post.py, which moves every pair gate that a net reaches onto a net of its
+* own: instance path, net, node side, gate side. The gates' capacitance stays on the gate side and the X
+* outputs, the tied capacitor and every other load stay on the node, so the break keeps the loading intact.
+*@open xa.xcore xfb nafb gafb
+*@open xa.xcore xin nain gain
+*@open xb.xcore xfb nbfb gbfb
+*@open xb.xcore xin nbin gbin
+*@open xbias.xcore.xrep x nrep grep
+
+* probes, gate side positive, and the shunt injections into the gate side
+vpafb gafb nafb dc 0 ac 0
+iiafb 0 gafb dc 0 ac 0
+vpain gain nain dc 0 ac 0
+iiain 0 gain dc 0 ac 0
+vpbfb gbfb nbfb dc 0 ac 0
+iibfb 0 gbfb dc 0 ac 0
+vpbin gbin nbin dc 0 ac 0
+iibin 0 gbin dc 0 ac 0
+vprep grep nrep dc 0 ac 0
+iirep 0 grep dc 0 ac 0
+
+* released start-up and the design's bias voltages as the starting guess
+.nodeset v(xbias.xcore.xstart.kick)=0.01 v(vbn)=0.55 v(vbp)=0.63 v(vcm)=0.566
+.nodeset v(nrep)=0.64 v(grep)=0.64 v(xbias.xcore.tap)=0.64
+
+.include ../cells/bias_loop.spice
+.include ../cells/section_a.spice
+.include ../cells/section_b.spice
+.include ../cells/cccii_bank.spice
+
+* Newton fails from these node sets on the present cells and gmin stepping fails after it, so the
+* operating point goes straight to source stepping.
+.option noopiter gminsteps=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+foreach b 0 1 2 3
+  alterparam band = $b
+  reset
+  foreach k afb ain bfb bin rep
+    alter vp{$k} acmag = 1
+    ac dec 40 1e4 1e10
+    wrdata tied_x_{$b}_{$k}_series.txt v(g{$k}) i(vp{$k})
+    alter vp{$k} acmag = 0
+    alter ii{$k} acmag = 1
+    ac dec 40 1e4 1e10
+    wrdata tied_x_{$b}_{$k}_shunt.txt v(g{$k}) i(vp{$k})
+    alter ii{$k} acmag = 0
+  end
+end
+.endc
+
+.end
