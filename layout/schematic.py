@@ -14,6 +14,7 @@ SLICE_PORTS = "y x z vbn vbp vcasn vcasp vcmfb en vdd vss"
 BANK_PORTS = "y x z vbn vbp vcasn vcasp vcmfb en2 en1 en0 vdd vss"
 CHECKED = [f".subckt cccii_u{units}z{zratio} {SLICE_PORTS}\nx1 {SLICE_PORTS} cccii units={units} zratio={zratio}\n.ends"
            for units, zratio in [(1, 1)]]
+CHECKED += [f".subckt cccii_bank_z{zratio} {BANK_PORTS}\nx1 {BANK_PORTS} cccii_bank zratio={zratio}\n.ends" for zratio in (1, 2)]
 
 WIRE_LOAD = re.compile(r"(?i)^c\S*\s+\S+\s+\S+\s+[\d.]+[a-z]*(\s+m=1)?\s*$")
 

@@ -43,15 +43,18 @@ proc via {cut x y} {
 
 # Device cells
 
-# Rectangles of a saved cell by layer, in microns
+# Rectangles of a saved cell by layer, in microns. Magic saves in units of 10 nm divided
+# by the file's magscale.
 proc read_mag {name} {
     set layers [dict create]
     set layer ""
+    set unit 0.01
     set file [open $name.mag]
     foreach line [split [read $file] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> times divide]} { set unit [expr {0.01 * $times / $divide}] }
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
         if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+            dict lappend layers $layer [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
         }
     }
     close $file
@@ -434,6 +437,42 @@ foreach {u z} {1 1 2 1 4 1 1 2 2 2 4 2} {
     draw_block slice_u${u}z$z [slice_rows $u $z] $slice_ports 32
 }
 
+# Slice bank
+
+# The slices of 1, 2 and 4 units side by side, their ports joined by metal5 lines across the
+# bank. bank(NAME) holds its size and the y of each port's line.
+set bank_ports {y x z vbn vbp vcasn vcasp vcmfb en2 en1 en0 vdd vss}
+set bank_line_width 0.8
+set bank_line_pitch 2.5
+
+proc draw_bank {name z} {
+    global block bank bank_ports bank_line_width bank_line_pitch
+    load $name -quiet
+    set x 0
+    set height [dict get $block(slice_u1z$z) height]
+    set lines [dict create]
+    foreach net $bank_ports {
+        dict set lines $net [q [expr {$height / 2.0 + ([dict size $lines] - 6) * $bank_line_pitch}]]
+    }
+    foreach u {1 2 4} enable {en0 en1 en2} {
+        set slice slice_u${u}z$z
+        box [q $x]um 0 [q $x]um 0
+        getcell $slice child 0 0
+        dict for {net trunk_x} [dict get $block($slice) trunks] {
+            set line [expr {$net eq "en" ? $enable : $net}]
+            if {[dict exists $lines $line]} { via via4 [expr {$x + $trunk_x}] [dict get $lines $line] }
+        }
+        set x [expr {$x + [dict get $block($slice) width] + 1.0}]
+    }
+    set width [expr {$x - 1.0}]
+    dict for {net y} $lines { hwire m5 0 $width $y $bank_line_width }
+    save $name
+    set bank($name) [dict create width $width height $height lines $lines]
+}
+
+draw_bank bank_z1 1
+draw_bank bank_z2 2
+
 # Check cells: a flat copy of a cell under the name of its schematic, with its ports
 # labelled, written as GDS
 
@@ -455,5 +494,10 @@ dict for {net x} [dict get $block(slice_u1z1) trunks] {
     if {$net in $slice_ports} { lappend labels [list $net $x [expr {[dict get $block(slice_u1z1) height] / 2.0}] m4] }
 }
 write_check slice_u1z1 cccii_u1z1 $labels
+foreach z {1 2} {
+    set labels {}
+    dict for {net y} [dict get $bank(bank_z$z) lines] { lappend labels [list $net 1.0 $y m5] }
+    write_check bank_z$z cccii_bank_z$z $labels
+}
 puts "section_b: done"
 quit -noprompt
