@@ -1,84 +1,237 @@
-"""Replica CCCII of the constant-gm loop with its reference-current mirror: device table for cells/replica.sch."""
+"""Types out cells/replica.sch, the replica of the constant-gm loop: an array of unit CCCII pairs with their copies.
 
-import sys
+Run as `python3 cells/replica.py [folder]`; the schematic it writes is committed beside this script.
+"""
+
 import pathlib
+import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
-from schematic import Cell
-
-cell = Cell("replica", [("y", "in"), ("x", "inout"), ("vbn", "in"), ("vbp", "out"), ("iref", "out"),
-                        ("sense", "out"), ("vdd", "inout"), ("vss", "inout")],
-            note="One unit tail of current at the unit slice's W/L, every matched device scaled up in area for offset. "
-                 "iref sources 0.6 of the tail into the trim string, x takes an equal copy, sense is half of drain 1.")
+PAIRS = 16
+FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"
+PINS = {"nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+        "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}}
 
 
-def unit_tails(name, drain, bottom, note):
-    """One unit tail's W/L from 16 unit tail devices, four strings of four, so every device keeps the slices' L."""
-    for string in range(4):
-        upper = drain
-        for level in range(4):
-            lower = bottom if level == 3 else f"{name.lower()}{string}{level}"
-            cell.nmos(f"{name}{string}{level}", upper, "vbn", lower, "1u", "2u", note=note if string == level == 0 else "")
-            upper = lower
+def junctions(w, ng):
+    """Kit formula for source and drain areas and perimeters of a device of total width w and ng fingers."""
+    f, z1, z2 = f"(({w})/({ng}))", "0.34u", "0.38u"
+    if ng % 2:
+        area = f"{f}*({z1}+(({ng})-1)/2*{z2})"
+        perimeter = f"2*({f}*((({ng})-1)/2+1)+{z1}+(({ng})-1)/2*{z2})"
+        return {"as": area, "ad": area, "ps": perimeter, "pd": perimeter}
+    return {"as": f"{f}*(2*{z1}+max(0,(({ng})-2)/2)*{z2})", "ad": f"{f}*{z2}/2*({ng})",
+            "ps": f"2*({f}*(2+max(({ng})-2,0)/2)+2*{z1}+max(({ng})-2,0)/2*{z2})", "pd": f"({f}+{z2})*({ng})"}
 
 
-# pair, W/L 4 as in the unit slice
-cell.nmos("MY", "d1", "y", "src", "32u", "8u", ng="8", note="W*L 256 um2, 0.33 mV pair offset")
-cell.nmos("MX", "d2", "x", "src", "32u", "8u", ng="8")
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.labels = 0
 
-# tail
-unit_tails("MT", "src", "tsw", "16 unit tail devices: unit W/L at a quarter of its mismatch against the slices")
-cell.nmos("MTS", "tsw", "vdd", "vss", "2u", "0.13u", note="always-on copy of the slice's tail switch")
+    def mos(self, kind, name, x, y, w, l, ng=1, flip=0):
+        shape = " ".join(f"{key}='{value}'" for key, value in junctions(f"{w}u", ng).items())
+        self.lines.append(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 {flip} {{name={name} w={w}u l={l}u ng={ng} m=1 "
+                          f"model=sg13_lv_{kind} spiceprefix=X {shape} format=\"{FORMAT}\"}}")
+        pins = {key: (x - dx if flip else x + dx, y + dy) for key, (dx, dy) in PINS[kind].items()}
+        self.label(pins["b"], "vss" if kind == "nmos" else "vdd")
+        return pins
 
-# PMOS diodes on the pair drains
-cell.pmos("MD1", "d1", "d1", "sd1", "64u", "4u", ng="16", note="W/L 16, so d2 stays high at 0.8 of the tail and at 85 C")
-cell.resistor("RD1", "vdd", "sd1", "8u", "160u", note="about 5 kOhm")
-cell.pmos("MD2", "d2", "d2", "sd2", "64u", "4u", ng="16")
-cell.resistor("RD2", "vdd", "sd2", "8u", "160u")
+    def two(self, symbol, name, x, y, attributes):
+        self.lines.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{name={name} {attributes}}}")
+        return (x, y - 30), (x, y + 30)
 
-# folded copy of drain 2
-cell.pmos("MF2", "n2", "d2", "sf2", "64u", "4u", ng="16")
-cell.resistor("RF2", "vdd", "sf2", "8u", "160u")
-cell.nmos("MN2", "n2", "n2", "sn2", "8u", "4u", ng="2", note="small so that n2 stays fast, the degeneration does the matching")
-cell.resistor("RN2", "sn2", "vss", "1u", "160u", note="about 40 kOhm, 0.2 V")
+    def res(self, name, x, y, l):
+        return self.two("rppd", name, x, y, f"w=0.5u l={l}u model=rppd body=vss spiceprefix=X b=0 m=1")
 
-# X port halves
-cell.pmos("MX1", "x", "d1", "sx1", "64u", "4u", ng="16")
-cell.resistor("RX1", "vdd", "sx1", "8u", "160u")
-cell.nmos("MX2", "x", "n2", "sx2", "8u", "4u", ng="2")
-cell.resistor("RX2", "sx2", "vss", "1u", "160u")
+    def cap(self, name, x, y, side):
+        return self.two("cap_cmim", name, x, y, f"w={side}u l={side}u model=cap_cmim spiceprefix=X m=1")
 
-# X-port damping: the port is a local loop through the mirrors and rings without it
-cell.resistor("RXS", "x", "xs", "1u", "38.6u", note="10 kOhm")
-cell.capacitor("CXS", "xs", "y", "58u", "58u", note="5 pF to y, so x follows vcm while the loop starts")
+    def wire(self, *points):
+        for a, b in zip(points, points[1:]):
+            corner = (b[0], a[1])
+            for p, q in ((a, corner), (corner, b)):
+                if p != q:
+                    self.lines.append(f"N {p[0]} {p[1]} {q[0]} {q[1]} {{}}")
 
-# guard against the high-current state, in which MX is in triode and x rises above the tap
-cell.pmos("MG", "vss", "d2", "x", "128u", "0.5u", ng="32", b="x",
-          note="own n-well, off while x - d2 < 0.1 V, sinks x below the tap once MX is in triode")
+    def label(self, point, net, kind="lab_pin"):
+        self.labels += 1
+        self.lines.append(f"C {{{kind}.sym}} {point[0]} {point[1]} 0 0 {{name=l{self.labels} lab={net}}}")
 
-# start-up sense
-cell.pmos("MSN", "sense", "d1", "ssn", "32u", "4u", ng="8", note="half of drain 1, about 0.1 of the tail in operation")
-cell.resistor("RSN", "vdd", "ssn", "4u", "160u")
+    def text(self, text, x, y, size=0.18):
+        self.lines.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
 
-# reference current, 0.6 of the tail
-unit_tails("MR", "ir", "trs", "one unit tail, built as the replica's own")
-cell.nmos("MRS", "trs", "vdd", "vss", "2u", "0.13u")
-cell.pmos("MRD", "ir", "ir", "srd", "20u", "8u", ng="5", note="five fingers against three in each copy")
-cell.resistor("RRD", "vdd", "srd", "3u", "90u", note="about 50 mV")
-cell.pmos("MR1", "iref", "ir", "sr1", "12u", "8u", ng="3", note="trim string copy, W*L 96 um2 for 0.2 % match")
-cell.resistor("RR1", "vdd", "sr1", "1.8u", "90u")
-cell.pmos("MR2", "x", "ir", "sr2", "12u", "8u", ng="3", note="X port copy")
-cell.resistor("RR2", "vdd", "sr2", "1.8u", "90u")
 
-# vbp, gate of a PMOS carrying one unit tail at the correction sources' L
-cell.nmos("MB", "vbp", "vbn", "tbs", "1u", "2u", note="unit tail")
-cell.nmos("MBS", "tbs", "vdd", "vss", "2u", "0.13u")
-cell.pmos("MBP", "vbp", "vbp", "vdd", "4u", "1u", note="W/L 4 at L 1u, the correction source per unit is 0.05 of it")
+sheet = Sheet()
+inner = []
 
-inner = [f"{name}{string}{level}" for name in ("mt", "mr") for string in range(4) for level in range(3)]
-for index, net in enumerate(["d1", "d2", "n2", "src", "tsw", "sd1", "sd2", "sf2", "sn2", "sx1", "sx2", "xs", "ssn", "ir",
-                             "trs", "srd", "sr1", "sr2", "tbs"] + inner):
-    cell.wire(f"CW{index}", net, "1f")
 
-if __name__ == "__main__":
-    cell.write(sys.argv[1] if len(sys.argv) > 1 else None)
+def pmos_leg(tag, x, y, gate, drain):
+    """One PMOS mirror finger of the slice: rppd 0.5u/30u, 1u/1u, low-voltage cascode 4u/0.5u on vcasp."""
+    top, bottom = sheet.res(f"R{tag}", x, y, 30)
+    device = sheet.mos("pmos", f"M{tag}", x - 20, y + 80, 1, 1)
+    cascode = sheet.mos("pmos", f"K{tag}", x - 20, y + 170, 4, 0.5)
+    sheet.wire((x, -720), top)
+    sheet.wire(bottom, device["s"])
+    sheet.wire(device["d"], cascode["s"])
+    sheet.label(device["g"], gate)
+    sheet.label(cascode["g"], "vcasp")
+    sheet.label(cascode["d"], drain)
+    for net, point in ((f"s{tag.lower()}", bottom), (f"c{tag.lower()}", device["d"])):
+        sheet.label(point, net)
+        inner.append(net)
+
+
+def nmos_leg(tag, x, gate, drain, cascode=True):
+    """One NMOS mirror finger of the slice: cascode 4u/0.5u on vcasn, 0.5u/1u, rppd 0.5u/15u."""
+    top = drain
+    if cascode:
+        upper = sheet.mos("nmos", f"K{tag}", x - 20, 40, 4, 0.5)
+        sheet.label(upper["d"], drain)
+        sheet.label(upper["g"], "vcasn")
+        top = f"c{tag.lower()}"
+        sheet.label(upper["s"], top)
+        inner.append(top)
+    device = sheet.mos("nmos", f"M{tag}", x - 20, 130, 0.5, 1)
+    r_top, r_bottom = sheet.res(f"R{tag}", x, 220, 15)
+    sheet.label(device["d"], top)
+    sheet.label(device["g"], gate)
+    sheet.wire(device["s"], r_top)
+    sheet.wire(r_bottom, (x, 300))
+    sheet.label(r_top, f"s{tag.lower()}")
+    inner.append(f"s{tag.lower()}")
+
+
+# title and rails
+sheet.text("replica: the constant-gm loop's CCCII, 16 unit pairs with unit X copies (typed out by cells/replica.py)", -200, -1000, 0.35)
+notes = [
+    "Each of the 16 pairs is the unit slice's: MY and MX 2u/0.5u and a tail of 2 fingers 2u/1u on vbn with its switch. Each drain carries",
+    "two fingers of the slice's PMOS mirror per pair, so the side that the reference current steers to stays saturated up to twice the",
+    "servoed tail. The X port takes 2 of the 32 fingers of each drain, so its Rx is that of one unit slice, and the pair offset is a",
+    "unit pair's divided by 4.",
+    "MRS and MRX sink equal currents on vbn from the bottom of the trim string and from x. The reference follows the tails, not a drain,",
+    "and since both sinks carry the same current the loop sets the X-port chord resistance equal to the tapped string.",
+    "sense is two drain-1 fingers for the start-up; vbp is the gate of ten correction-source fingers 0.5u/1u carrying one unit tail.",
+]
+for index, note in enumerate(notes):
+    sheet.text(note, -200, -950 + 22 * index, 0.2)
+
+LEGS = 4 * PAIRS + 6
+span = 80 * LEGS + 1200
+sheet.wire((-200, -720), (span, -720))
+sheet.label((-200, -720), "vdd", "iopin")
+sheet.wire((-200, 300), (span, 300))
+sheet.label((-200, 300), "vss", "iopin")
+
+# diode fingers of both drains
+x = 0
+for index in range(2 * PAIRS):
+    pmos_leg(f"DA{index}", x, -690, "d1", "d1")
+    x += 80
+sheet.text("RDA, MDA, KDA: 32 diode fingers of drain 1", 0, -760)
+light = x
+for index in range(2 * PAIRS):
+    pmos_leg(f"DB{index}", x, -690, "d2", "d2")
+    x += 80
+sheet.text("RDB, MDB, KDB: 32 diode fingers of drain 2", light, -760)
+
+# unit X port: one finger of drain 1 into x, one of drain 2 folded out of x
+copies = x
+for index in range(2):
+    pmos_leg(f"XA{index}", x + 80 * index, -690, "d1", "x")
+    pmos_leg(f"FB{index}", x + 160 + 80 * index, -690, "d2", "n2")
+x += 320
+sheet.text("XA into x, FB into the fold: 2:32 copies", copies, -760)
+
+# sense fingers
+for index in range(2):
+    pmos_leg(f"SA{index}", x + 80 * index, -690, "d1", "sense")
+sheet.text("SA: two drain-1 fingers for the start-up", x, -760)
+
+# pairs, common source, tails
+for index in range(PAIRS):
+    px = 160 * index
+    my = sheet.mos("nmos", f"MY{index}", px, -300, 2, 0.5)
+    mx = sheet.mos("nmos", f"MX{index}", px + 80, -300, 2, 0.5, flip=1)
+    tail = sheet.mos("nmos", f"MT{index}", px + 20, -170, 4, 1, ng=2)
+    switch = sheet.mos("nmos", f"MS{index}", px + 20, -80, 4, 0.13, ng=2)
+    sheet.label(my["d"], "d1")
+    sheet.label(mx["d"], "d2")
+    sheet.label(my["g"], "y")
+    sheet.label(mx["g"], "x")
+    sheet.wire(my["s"], (px + 40, -250), mx["s"])
+    sheet.wire((px + 40, -250), tail["d"])
+    sheet.wire(tail["s"], switch["d"])
+    sheet.label(tail["g"], "vbn")
+    sheet.label(switch["g"], "vdd")
+    sheet.label(switch["s"], "vss")
+    sheet.label(tail["s"], f"tsw{index}")
+    inner.append(f"tsw{index}")
+    if index:
+        sheet.wire((px - 120, -250), (px + 40, -250))
+sheet.label((40, -250), "src")
+sheet.text("MY, MX: 16 unit pairs on one common source; MT, MS: their tails and always-on switches", 0, -350)
+
+# fold of drain 2 out of x, and the reference sinks
+x = 0
+for index in range(2):
+    nmos_leg(f"N2{index}", x + 160 * index, "n2", "n2")
+    nmos_leg(f"XN{index}", x + 80 + 160 * index, "n2", "x")
+sheet.text("MN2, MXN: fold of drain 2 out of x, two fingers each", 0, -20)
+for index, (tag, drain) in enumerate((("RS", "iref"), ("RX", "x"))):
+    rx = 400 + 200 * index
+    sink = sheet.mos("nmos", f"M{tag}", rx - 20, 130, 1, 1)
+    switch = sheet.mos("nmos", f"M{tag}S", rx - 20, 220, 2, 0.13)
+    sheet.label(sink["d"], drain)
+    sheet.label(sink["g"], "vbn")
+    sheet.wire(sink["s"], switch["d"])
+    sheet.label(switch["g"], "vdd")
+    sheet.wire(switch["s"], (rx, 300))
+    sheet.label(sink["s"], f"{tag.lower()}s")
+    inner.append(f"{tag.lower()}s")
+sheet.text("MRS, MRX: equal sinks on vbn, one finger 1u/1u, a quarter of a unit tail, from the string bottom and from x", 300, -20)
+
+# vbp line
+vx = 80 * LEGS + 300
+bias = sheet.mos("nmos", "MBT", vx - 20, 130, 4, 1, ng=2)
+bias_switch = sheet.mos("nmos", "MBS", vx - 20, 220, 4, 0.13, ng=2)
+diode = sheet.mos("pmos", "MBP", vx - 20, 0, 5, 1, ng=10)
+sheet.wire(diode["s"], (vx, -720))
+sheet.wire(diode["d"], bias["d"])
+sheet.wire(diode["d"], (vx - 60, 30), (vx - 60, 0), diode["g"])
+sheet.label(bias["g"], "vbn")
+sheet.label(bias_switch["g"], "vdd")
+sheet.wire(bias["s"], bias_switch["d"])
+sheet.wire(bias_switch["s"], (vx, 300))
+sheet.label(bias["s"], "bts")
+sheet.wire(diode["d"], (vx + 120, 30))
+sheet.label((vx + 120, 30), "vbp")
+inner.append("bts")
+sheet.text("MBT, MBS: a unit tail; MBP: ten correction-source fingers 0.5u/1u at one tail", vx - 60, -60)
+
+# X-port damper
+dx = vx + 300
+r_top, r_bottom = sheet.res("RXD", dx, 60, 96)
+c_top, c_bottom = sheet.cap("CXD", dx, 160, 26)
+sheet.label(r_top, "x")
+sheet.wire(r_bottom, c_top)
+sheet.label(c_bottom, "y")
+sheet.label(r_bottom, "xd")
+inner.append("xd")
+sheet.text("RXD, CXD: 50 kOhm and 1 pF to y damp the X port's local loop", dx + 30, 100)
+
+# ports
+for index, (net, kind) in enumerate([("y", "ipin"), ("x", "iopin"), ("vbn", "ipin"), ("vcasp", "ipin"),
+                                     ("vcasn", "ipin"), ("vbp", "opin"), ("iref", "iopin"), ("sense", "opin")]):
+    sheet.label((-200, -200 + 40 * index), net, kind)
+
+# estimated wire loads, 1 fF on every inner net
+nets = ["d1", "d2", "src", "n2"] + inner
+sheet.text("Estimated wire loads, 1 fF on every inner net", 0, 420, 0.2)
+for index, net in enumerate(nets):
+    wx, wy = 40 * (index % 60), 480 + 120 * (index // 60)
+    sheet.lines.append(f"C {{capa.sym}} {wx} {wy} 0 0 {{name=CW{index} value=1f}}")
+    sheet.label((wx, wy - 30), net)
+    sheet.label((wx, wy + 30), "vss")
+
+folder = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).resolve().parent
+(folder / "replica.sch").write_text("\n".join(sheet.lines) + "\n")

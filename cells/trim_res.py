@@ -1,23 +1,76 @@
-"""Trim string of the constant-gm loop: device table for cells/trim_res.sch."""
+"""Types out cells/trim_res.sch, the trim string of the constant-gm loop and its 5-bit tap selector.
 
-import sys
+Run as `python3 cells/trim_res.py [folder]`; the schematic it writes is committed beside this script.
+R(code) is the resistance from top to the selected tap. top sits at vcm and the replica sinks the string
+current from bot, so the tap lies R(code) times that current below vcm.
+"""
+
 import pathlib
+import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
-from schematic import Cell
-
-# R(code) between tap and bot at 27 C, typical sheet resistance
-NOMINAL = 15.34e3        # R(16), chord factor times unit-to-replica gm ratio times 20 kOhm
+# table: R(code) = NOMINAL * STEP**(code - 16) at 27 C and typical sheet resistance
+NOMINAL = 19.37e3
 STEP = 1.019
-RHIGH_SHARE = 0.20      # of R(16)
+RHIGH_SHARE = 0.22       # of NOMINAL, in rhigh, against the drift of the servoed gm
 
 # linear fits of the kit's resistors at 27 C: ohms per um of length and the two heads
 RPPD_WIDTH, RPPD_PER_UM, RPPD_HEADS = 2.0, 129.22, 35.06
 RHIGH_WIDTH, RHIGH_PER_UM, RHIGH_HEADS = 1.0, 1478.2, 160.9
 
-cell = Cell("trim_res", [("top", "in"), ("tap", "out"), ("bot", "inout"), ("trim4", "in"), ("trim3", "in"),
-                         ("trim2", "in"), ("trim1", "in"), ("trim0", "in"), ("vdd", "inout"), ("vss", "inout")],
-            note=f"R(code) = {NOMINAL / 1e3:g} kOhm * {STEP}^(code-16) from tap to bot; no switch carries the string current.")
+FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"
+PINS = {"nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+        "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}}
+
+
+def junctions(w, ng):
+    """Kit formula for source and drain areas and perimeters of a device of total width w and ng fingers."""
+    f, z1, z2 = f"(({w})/({ng}))", "0.34u", "0.38u"
+    if ng % 2:
+        area = f"{f}*({z1}+(({ng})-1)/2*{z2})"
+        perimeter = f"2*({f}*((({ng})-1)/2+1)+{z1}+(({ng})-1)/2*{z2})"
+        return {"as": area, "ad": area, "ps": perimeter, "pd": perimeter}
+    return {"as": f"{f}*(2*{z1}+max(0,(({ng})-2)/2)*{z2})", "ad": f"{f}*{z2}/2*({ng})",
+            "ps": f"2*({f}*(2+max(({ng})-2,0)/2)+2*{z1}+max(({ng})-2,0)/2*{z2})", "pd": f"({f}+{z2})*({ng})"}
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.labels = 0
+
+    def mos(self, kind, name, x, y, w, l, ng=1, flip=0):
+        shape = " ".join(f"{key}='{value}'" for key, value in junctions(f"{w}u", ng).items())
+        self.lines.append(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 {flip} {{name={name} w={w}u l={l}u ng={ng} m=1 "
+                          f"model=sg13_lv_{kind} spiceprefix=X {shape} format=\"{FORMAT}\"}}")
+        pins = {key: (x - dx if flip else x + dx, y + dy) for key, (dx, dy) in PINS[kind].items()}
+        self.label(pins["b"], "vss" if kind == "nmos" else "vdd")
+        return pins
+
+    def two(self, symbol, name, x, y, attributes):
+        self.lines.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{name={name} {attributes}}}")
+        return (x, y - 30), (x, y + 30)
+
+    def res(self, name, x, y, l):
+        return self.two("rppd", name, x, y, f"w=0.5u l={l}u model=rppd body=vss spiceprefix=X b=0 m=1")
+
+    def cap(self, name, x, y, side):
+        return self.two("cap_cmim", name, x, y, f"w={side}u l={side}u model=cap_cmim spiceprefix=X m=1")
+
+    def wire(self, *points):
+        for a, b in zip(points, points[1:]):
+            corner = (b[0], a[1])
+            for p, q in ((a, corner), (corner, b)):
+                if p != q:
+                    self.lines.append(f"N {p[0]} {p[1]} {q[0]} {q[1]} {{}}")
+
+    def label(self, point, net, kind="lab_pin"):
+        self.labels += 1
+        self.lines.append(f"C {{{kind}.sym}} {point[0]} {point[1]} 0 0 {{name=l{self.labels} lab={net}}}")
+
+    def text(self, text, x, y, size=0.18):
+        self.lines.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
+
+
 
 
 def target(code):
@@ -25,49 +78,92 @@ def target(code):
 
 
 def length(ohms, per_um, heads):
-    return f"{(ohms - heads) / per_um:.3f}u"
+    return f"{(ohms - heads) / per_um:.3f}"
 
 
-# string from bot: rhigh, rppd base, then one rppd step per code
+sheet = Sheet()
+inner = []
+sheet.text("trim_res: trim string and 5-bit tap selector (typed out by cells/trim_res.py)", -300, -1000, 0.35)
+notes = [f"R(code) = {NOMINAL / 1e3:g} kOhm * {STEP}^(code - 16) from top to tap at typical sheet resistance and 27 C.",
+         f"RH (rhigh, {RHIGH_SHARE:.0%} of R(16)) cancels the temperature drift of the servoed gm; the rppd base and 31 steps follow.",
+         "The selector is a binary tree of transmission gates into the amplifier's gate, so no switch carries current."]
+for index, note in enumerate(notes):
+    sheet.text(note, -300, -950 + 24 * index, 0.2)
+
+# string, top to bottom
 rhigh = RHIGH_SHARE * NOMINAL
-cell.resistor("RH", "bot", "b1", f"{RHIGH_WIDTH}u", length(rhigh, RHIGH_PER_UM, RHIGH_HEADS), model="rhigh",
-              note="negative TC share, cancels the drift of the servoed gm")
-cell.resistor("RB", "b1", "t0", f"{RPPD_WIDTH}u", length(target(0) - rhigh, RPPD_PER_UM, RPPD_HEADS),
-              note="rest of R(0)")
+pitch = 70
+y = -800
+segments = [("RH", "top", "b1", "rhigh", RHIGH_WIDTH, length(rhigh, RHIGH_PER_UM, RHIGH_HEADS)),
+            ("RB", "b1", "t0", "rppd", RPPD_WIDTH, length(target(0) - rhigh, RPPD_PER_UM, RPPD_HEADS))]
 for code in range(31):
-    upper = "top" if code == 30 else f"t{code + 1}"
-    cell.resistor(f"RS{code}", f"t{code}", upper, f"{RPPD_WIDTH}u",
-                  length(target(code + 1) - target(code), RPPD_PER_UM, RPPD_HEADS),
-                  note="1.9 % steps, W 2u keeps the heads small" if code == 0 else "")
+    segments.append((f"RS{code}", f"t{code}", "bot" if code == 30 else f"t{code + 1}", "rppd", RPPD_WIDTH,
+                     length(target(code + 1) - target(code), RPPD_PER_UM, RPPD_HEADS)))
+for name, upper, lower, model, width, l_um in segments:
+    top, bottom = sheet.two(model, name, 0, y, f"w={width:g}u l={l_um}u model={model} body=vss spiceprefix=X b=0 m=1")
+    sheet.label(top, upper)
+    sheet.label(bottom, lower)
+    y += pitch
+sheet.text("RH: rhigh 1u wide", 40, -800)
+sheet.text("RB: rest of R(0)", 40, -730)
+sheet.text("RS0 to RS30: 1.9 % steps, rppd 2u wide", 40, -660)
+
+
+def tap(code):
+    return "bot" if code == 31 else f"t{code}"
+
 
 # bit inverters
 for bit in range(5):
-    cell.pmos(f"MIP{bit}", f"trim{bit}b", f"trim{bit}", "vdd", "0.3u", "0.13u")
-    cell.nmos(f"MIN{bit}", f"trim{bit}b", f"trim{bit}", "vss", "0.3u", "0.13u")
+    bx = 400 + 400 * bit
+    p = sheet.mos("pmos", f"MIP{bit}", bx, -860, 0.3, 0.13)
+    n = sheet.mos("nmos", f"MIN{bit}", bx, -760, 0.3, 0.13)
+    sheet.wire(p["d"], n["d"])
+    sheet.wire(p["g"], (bx - 40, -860), (bx - 40, -760), n["g"])
+    sheet.label((bx - 40, -810), f"trim{bit}")
+    sheet.label(p["s"], "vdd")
+    sheet.label(n["s"], "vss")
+    sheet.label((bx + 20, -810), f"trim{bit}b")
+    inner.append(f"trim{bit}b")
 
-
-def tap_node(code):
-    return "top" if code == 31 else f"t{code}"
-
-
-# binary tree of transmission gates, bit 0 next to the string
-inputs = [tap_node(code) for code in range(32)]
+# tree of transmission gates, bit 0 next to the string
+inputs = [tap(code) for code in range(32)]
 for bit in range(5):
     outputs = []
-    for pair in range(len(inputs) // 2):
+    bx = 400 + 400 * bit
+    rows = len(inputs) // 2
+    step = (32 // rows) * 100
+    for pair in range(rows):
         out = "tap" if bit == 4 else f"m{bit}_{pair}"
         low, high = inputs[2 * pair], inputs[2 * pair + 1]
-        note = "TG, wide enough that the tree stays fast against the amplifier's input capacitance" if bit == 0 and pair == 0 else ""
-        cell.nmos(f"MN{bit}_{pair}a", out, f"trim{bit}b", low, "1u", "0.13u", note=note)
-        cell.pmos(f"MP{bit}_{pair}a", out, f"trim{bit}", low, "2u", "0.13u")
-        cell.nmos(f"MN{bit}_{pair}b", out, f"trim{bit}", high, "1u", "0.13u")
-        cell.pmos(f"MP{bit}_{pair}b", out, f"trim{bit}b", high, "2u", "0.13u")
+        gy = -640 + step * pair
+        for side, node, n_gate, p_gate, dy in (("a", low, f"trim{bit}b", f"trim{bit}", 0), ("b", high, f"trim{bit}", f"trim{bit}b", 90)):
+            n = sheet.mos("nmos", f"MN{bit}_{pair}{side}", bx, gy + dy, 1, 0.13)
+            p = sheet.mos("pmos", f"MP{bit}_{pair}{side}", bx + 120, gy + dy, 2, 0.13, flip=1)
+            sheet.wire(n["d"], (bx + 60, gy + dy - 30), p["s"])
+            sheet.wire(n["s"], (bx + 60, gy + dy + 30), p["d"])
+            sheet.label((bx + 60, gy + dy + 30), node)
+            sheet.label((bx + 60, gy + dy - 30), out)
+            sheet.label(n["g"], n_gate)
+            sheet.label(p["g"], p_gate)
         outputs.append(out)
+        if out != "tap":
+            inner.append(out)
     inputs = outputs
+sheet.text("MN, MP: transmission gates, NMOS 1u/0.13u and PMOS 2u/0.13u; bit 0 picks between neighbouring taps", 400, -700)
 
-for index, net in enumerate(["b1"] + [f"t{code}" for code in range(31)]
-                            + [f"m{bit}_{pair}" for bit in range(4) for pair in range(16 >> bit)]):
-    cell.wire(f"CW{index}", net, "1f")
+for index, (net, kind) in enumerate([("top", "iopin"), ("tap", "opin"), ("bot", "iopin"), ("trim4", "ipin"),
+                                     ("trim3", "ipin"), ("trim2", "ipin"), ("trim1", "ipin"), ("trim0", "ipin"),
+                                     ("vdd", "iopin"), ("vss", "iopin")]):
+    sheet.label((-300, -800 + 40 * index), net, kind)
 
-if __name__ == "__main__":
-    cell.write(sys.argv[1] if len(sys.argv) > 1 else None)
+inner = ["b1"] + [f"t{code}" for code in range(31)] + inner
+sheet.text("Estimated wire loads, 1 fF on every inner net", 0, 2700, 0.2)
+for index, net in enumerate(inner):
+    wx, wy = 40 * (index % 40), 2760 + 120 * (index // 40)
+    sheet.lines.append(f"C {{capa.sym}} {wx} {wy} 0 0 {{name=CW{index} value=1f}}")
+    sheet.label((wx, wy - 30), net)
+    sheet.label((wx, wy + 30), "vss")
+
+folder = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).resolve().parent
+(folder / "trim_res.sch").write_text("\n".join(sheet.lines) + "\n")

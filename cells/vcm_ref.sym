@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname "
-template="name=x1 "
+format="@name @pinlist @symname"
+template="name=x1"
 }
 V {}
 S {}
@@ -10,9 +10,9 @@ E {}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=vcm dir=out}
 L 4 -80 -30 -60 -30 {}
 T {vcm} -55 -36 0 0 0.15 0.15 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=vbp dir=in}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=nbias dir=out}
 L 4 -80 -10 -60 -10 {}
-T {vbp} -55 -16 0 0 0.15 0.15 {}
+T {nbias} -55 -16 0 0 0.15 0.15 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
 L 4 -80 10 -60 10 {}
 T {vdd} -55 4 0 0 0.15 0.15 {}
