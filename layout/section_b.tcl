@@ -31,7 +31,8 @@ set via_shape {
     via2 {m2 m3 0.2 0.3 0.3}
     via3 {m3 m4 0.2 0.3 0.3}
     via4 {m4 m5 0.2 0.3 0.3}
-    via5 {m5 m6 0.62 0.62 1.3}
+    via5 {m5 m6 0.62 0.62 1.64}
+    via6 {m6 m7 1.9 2.0 2.0}
 }
 proc via {cut x y} {
     global via_shape
@@ -39,6 +40,16 @@ proc via {cut x y} {
     square $cut $x $y $size
     square $below $x $y $pad_below
     square $above $x $y $pad_above
+}
+
+# A stack of vias from metal2 up to the given metal (m3 to m6), its landings large enough
+# for the area rule
+proc stack {x y top} {
+    foreach cut {via2 via3 via4 via5} metal {m3 m4 m5 m6} {
+        via $cut $x $y
+        if {$metal eq $top} { return }
+        square $metal $x $y 0.4
+    }
 }
 
 # Device cells
@@ -112,8 +123,19 @@ proc device {kind w l} {
             rect via1 -0.1 [expr {$gy1 - 0.5}] 0.1 [expr {$gy1 - 0.3}]
             vwire m2 [expr {$gy1 - 0.55}] [expr {$gy1 - 0.25}] 0 0.2
         }
-    } else {
+    } elseif {$kind eq "r"} {
         sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l nx 1 guard 0 bar 0 doports 0]]
+    } else {
+        # The kit allows 5625 um2 in one MIM, so a larger capacitor is drawn as a column of
+        # equal ones, their plates joined by the generator.
+        set pieces [expr {int(ceil($w * $l / 5625.0))}]
+        sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
+            [list w $w l [q [expr {$l / $pieces}]] nx 1 ny $pieces doports 0]]
+        save $name
+        set layers [read_mag $name]
+        set cell($name) [dict create kind c outline [union [gather $layers metal5]] \
+            top [union [gather $layers {mimcapcontact metal6}]] bottom [union [gather $layers metal5]]]
+        return $name
     }
     save $name
     set layers [read_mag $name]
@@ -344,6 +366,24 @@ proc draw_block {name rows ports {least_width 0}} {
     set block($name) [dict create width $width height $y trunks $trunks]
 }
 
+# Metal5 lines across a block, one for each port, joined to the port's trunk; the level above
+# meets them with its own trunks. Returns {net y ...}.
+proc port_lines {name ports pitch} {
+    global block
+    load $name -quiet
+    set lines [dict create]
+    set height [dict get $block($name) height]
+    set width [dict get $block($name) width]
+    foreach net $ports {
+        set y [q [expr {$height / 2.0 + ([dict size $lines] - ([llength $ports] - 1) / 2.0) * $pitch}]]
+        dict set lines $net $y
+        hwire m5 0 $width $y 0.8
+        via via4 [dict get $block($name) trunks $net] $y
+    }
+    save $name
+    dict set block($name) lines $lines
+}
+
 # Orderings for matching
 
 # Fingers of several devices in common centroid: half of each device's fingers on the
@@ -473,6 +513,225 @@ proc draw_bank {name z} {
 draw_bank bank_z1 1
 draw_bank bank_z2 2
 
+# Cascode bias
+
+# cells/cascode_bias.sch: its resistors, the NMOS sinks and their always-on switches, the PMOS
+# source and diode, each multi-finger device as single fingers
+proc cascode_rows {} {
+    set rc [device r 0.5 30]
+    set r0 [device r 0.5 12]
+    set nt [device n 2 1]
+    set ns [device n 2 0.13]
+    set pd [device p 0.5 0.6]
+    set ps [device p 0.5 1]
+    return [list \
+        [list r [with_dummies [list $rc {vss vss}] [list [list $rc {vdd sc}] [list $r0 {vcasn vcm}] [list $rc {vdd sc}]]]] \
+        [list n [with_dummies [list $nt {vss vss vss}] [concat [lrepeat 2 [list $ns {tn vss vdd}]] [lrepeat 2 [list $nt {vcasp tn vbn}]] \
+            [lrepeat 2 [list $nt {vcm tv vbn}]] [lrepeat 2 [list $ns {tv vss vdd}]]]]] \
+        [list p [with_dummies [list $ps {vdd vdd vdd}] [concat [lrepeat 5 [list $ps {vcasn vdd vbp}]] [list [list $pd {vcasp sc vcasp}]] \
+            [lrepeat 5 [list $ps {vcasn vdd vbp}]]]]]]
+}
+
+set cascode_ports {vbn vbp vcm vcasn vcasp vdd vss}
+draw_block cascode_b [cascode_rows] $cascode_ports 32
+port_lines cascode_b $cascode_ports 2.5
+
+# Core of section B (biquad_b in cells/section_b.spice)
+
+# Sizes of the section's own passives, read from its netlist so that the two cannot drift apart
+set root [file dirname [file dirname [file normalize [info script]]]]
+proc passive {name} {
+    global root
+    set file [open $root/cells/section_b.spice]
+    set text [read $file]
+    close $file
+    if {![regexp -line "^$name .* w=(\\S+)u l=(\\S+)u" $text -> w l]} { error "no $name in cells/section_b.spice" }
+    return [list $w $l]
+}
+
+# The banks stand in two columns mirrored about x = 0, p halves on the left: forward pair at
+# the bottom, then feedback and input pairs. Each bank port maps to a net of the section;
+# the right column takes the mirror image of each differential net.
+set core_banks {
+    xf bank_z1 {y bp_p x bp_n z lp_p vcmfb vcmfb_lp}
+    xb bank_z2 {y lp_p x xfb z bp_n vcmfb vcmfb_bp}
+    xi bank_z2 {y in_p x xin z bp_p vcmfb vcmfb_bp}
+}
+set mirror {bp_p bp_n bp_n bp_p lp_p lp_n lp_n lp_p in_p in_n in_n in_p}
+proc mirrored {net} {
+    global mirror
+    return [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : $net}]
+}
+
+# Topmetal1 trunks over each column on a 4 um grid, x = -(2 + 4 k) on the left and the
+# mirror image on the right; k = 17 holds vcm, which only the cascode bias uses.
+set column_nets {bp_p bp_n in_p vcmfb_lp vcmfb_bp en0 en1 en2 xin xfb lp_p vss vdd vbn vbp vcasn vcasp vcm}
+proc column_x {side k} { return [expr {$side * (2 + 4 * $k)}] }
+proc trunk_x {side net} {
+    global column_nets
+    set k [lsearch $column_nets [expr {$side < 0 ? $net : [mirrored $net]}]]
+    if {$k < 0} { error "no trunk for $net" }
+    return [column_x $side $k]
+}
+
+# Below the banks, a band of topmetal2 tracks joins the passives to the trunks that come down
+# into it; each vertical piece in the band keeps a grid column of its own.
+set tracks_below {vss lp_p lp_n xfb xin bp_p bp_n}
+set descending {-1 {bp_p xfb lp_p vss} 1 {bp_n xin lp_n}}
+set core_ports {in_p in_n bp_p bp_n lp_p lp_n vbn vbp vcm vcmfb_bp vcmfb_lp en2 en1 en0 vdd vss}
+
+proc draw_core {name} {
+    global block bank cell core_banks column_nets tracks_below descending core core_ports
+    # devices first, since drawing one makes it the edit cell
+    set cbp [device c {*}[passive xcbp]]
+    set clp [device c {*}[passive xclp]]
+    set cxf [device c {*}[passive xcxf]]
+    set cxi [device c {*}[passive xcxi]]
+    set rlp [device r {*}[passive xrlp]]
+    load $name -quiet
+    set reach [dict create]
+    proc reach {net side y} {
+        upvar reach reach
+        dict lappend reach "$net $side" $y
+    }
+
+    # banks
+    set y 0
+    foreach {instance bank_cell ports} $core_banks {
+        set width [dict get $bank($bank_cell) width]
+        box [q [expr {-1.0 - $width}]]um [q $y]um [q [expr {-1.0 - $width}]]um [q $y]um
+        getcell $bank_cell child 0 0
+        box [q [expr {1.0 + $width}]]um [q $y]um [q [expr {1.0 + $width}]]um [q $y]um
+        getcell $bank_cell h child 0 0
+        dict for {port line_y} [dict get $bank($bank_cell) lines] {
+            set net [expr {[dict exists $ports $port] ? [dict get $ports $port] : $port}]
+            foreach side {-1 1} {
+                set side_net [expr {$side < 0 ? $net : [mirrored $net]}]
+                set x [trunk_x $side $side_net]
+                via via5 $x [expr {$y + $line_y}]
+                reach $side_net $side [expr {$y + $line_y}]
+            }
+        }
+        set y [expr {$y + [dict get $bank($bank_cell) height] + 2.0}]
+    }
+    set top [expr {$y - 2.0}]
+
+    # topmetal2 lines over the middle bank join the two trunks of each net on both sides
+    set y [expr {[dict get $bank(bank_z1) height] + 12.0}]
+    foreach net $column_nets {
+        if {$net in {in_p lp_p vcm}} { continue }
+        via via6 [trunk_x -1 $net] $y
+        via via6 [trunk_x 1 $net] $y
+        hwire m7 [trunk_x -1 $net] [trunk_x 1 $net] $y 2.0
+        reach $net -1 $y
+        reach [mirrored $net] 1 $y
+        set y [expr {$y + 4.0}]
+    }
+
+    # passives below the band: each is placed with its top at the band's bottom
+    set band_bottom -30.0
+    set track_y [dict create]
+    foreach net $tracks_below { dict set track_y $net [expr {-3.0 - 4.0 * [dict size $track_y]}] }
+    set pins [dict create]
+    foreach {side nets} $descending {
+        foreach net $nets {
+            set x [trunk_x $side $net]
+            dict lappend pins $net $x
+            via via6 $x [dict get $track_y $net]
+            reach $net $side [dict get $track_y $net]
+        }
+    }
+
+    # A capacitor's top plate rises as a topmetal1 stub at top_x; its bottom plate reaches up
+    # on a metal5 tab at bottom_x, clear of the top plate, and rises from there.
+    proc rise {x y net} {
+        upvar pins pins track_y track_y
+        vwire m6 $y [expr {[dict get $track_y $net] + 1.0}] $x 2.0
+        via via6 $x [dict get $track_y $net]
+        dict lappend pins $net $x
+    }
+    proc capacitor {device x_centre} {
+        global cell
+        upvar band_bottom band_bottom
+        lassign [dict get $cell($device) outline] x1 y1 x2 y2
+        set centre_y [expr {$band_bottom - $y2}]
+        box [q $x_centre]um [q $centre_y]um [q $x_centre]um [q $centre_y]um
+        getcell $device child 0 0
+        return $centre_y
+    }
+    proc bottom_tab {x net} {
+        upvar pins pins track_y track_y band_bottom band_bottom
+        set tab_y [expr {$band_bottom + 2.0}]
+        vwire m5 [expr {$band_bottom - 0.5}] [expr {$tab_y + 0.31}] $x 0.8
+        via via5 $x $tab_y
+        rise $x $tab_y $net
+    }
+
+    capacitor $cbp 0
+    rise -6 [expr {$band_bottom - 1.5}] bp_p
+    bottom_tab 6 bp_n
+    capacitor $cxf -88
+    rise -86 [expr {$band_bottom - 1.5}] xfb
+    bottom_tab -94 vss
+    capacitor $cxi 56
+    rise 50 [expr {$band_bottom - 1.5}] xin
+    bottom_tab 62 vss
+
+    # C_LP between its lead resistors: lp_p through R_LP to the top plate, lp_n through R_LN
+    # to the bottom plate
+    set clp_y [capacitor $clp 88]
+    lassign [dict get $cell($clp) top] tx1 ty1 tx2 ty2
+    lassign [dict get $cell($clp) bottom] bx1 by1 bx2 by2
+    lassign [dict get $cell($rlp) outline] x1 y1 x2 y2
+    set resistor_y [expr {$band_bottom - 2.0 - $y2}]
+    foreach x {70 106} net {lp_p lp_n} {
+        box [q $x]um [q $resistor_y]um [q $x]um [q $resistor_y]um
+        getcell $rlp child 0 0
+        lassign [dict get $cell($rlp) top] px1 py1 px2 py2
+        set pad_y [expr {$resistor_y + ($py1 + $py2) / 2.0}]
+        stack $x $pad_y m6
+        rise $x $pad_y $net
+    }
+    lassign [dict get $cell($rlp) bottom] px1 py1 px2 py2
+    set low_y [expr {$resistor_y + ($py1 + $py2) / 2.0}]
+    stack 70 $low_y m6
+    hwire m6 70 [expr {88 + $tx1 + 1.0}] $low_y 2.0
+    stack 106 $low_y m5
+    hwire m5 [expr {88 + $bx2 - 1.0}] 106 $low_y 0.8
+
+    # cascode bias under the trunks of its nets, which come down onto its metal5 lines
+    set cascode_x [expr {-43.0 - [dict get $block(cascode_b) width]}]
+    set cascode_y [expr {$band_bottom - [dict get $block(cascode_b) height]}]
+    box [q $cascode_x]um [q $cascode_y]um [q $cascode_x]um [q $cascode_y]um
+    getcell cascode_b child 0 0
+    dict for {net line_y} [dict get $block(cascode_b) lines] {
+        set x [trunk_x -1 $net]
+        if {$x < $cascode_x + 1.0} { error "the cascode bias does not reach the trunk of $net" }
+        via via5 $x [expr {$cascode_y + $line_y}]
+        reach $net -1 [expr {$cascode_y + $line_y}]
+    }
+    reach vcm -1 0
+
+    # tracks of the band
+    dict for {net xs} $pins {
+        hwire m7 [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}] [dict get $track_y $net] 2.0
+    }
+
+    # trunks
+    set labels {}
+    dict for {key ys} $reach {
+        lassign $key net side
+        set x [trunk_x $side $net]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 3.0}]
+        vwire m6 [expr {[tcl::mathfunc::min {*}$ys] - 1.0}] $high $x 2.0
+        if {$net in $core_ports && ($side < 0 || $net in {lp_n in_n})} { lappend labels [list $net $x [expr {$high - 1.0}] m6] }
+    }
+    save $name
+    set core [dict create labels $labels]
+}
+
+draw_core core_b
+
 # Check cells: a flat copy of a cell under the name of its schematic, with its ports
 # labelled, written as GDS
 
@@ -496,8 +755,9 @@ dict for {net x} [dict get $block(slice_u1z1) trunks] {
 write_check slice_u1z1 cccii_u1z1 $labels
 foreach z {1 2} {
     set labels {}
-    dict for {net y} [dict get $bank(bank_z$z) lines] { lappend labels [list $net 1.0 $y m5] }
+    dict for {net y} [dict get $bank(bank_z$z) lines] { lappend labels [list $net 0.3 $y m5] }
     write_check bank_z$z cccii_bank_z$z $labels
 }
+write_check core_b biquad_b [dict get $core labels]
 puts "section_b: done"
 quit -noprompt
