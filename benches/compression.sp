@@ -15,10 +15,14 @@ bsig sig 0 v = pwl(time, {0*dwell}, 4m, {1*dwell-20n}, 4m, {1*dwell}, 10m, {2*dw
 
 .control
 set num_threads=1
+* Newton and gmin stepping fail from the node sets (see the design notes), so every operating point is
+* a transient of 80 us (optran), which covers the 13 us input coupling and the common-mode loops.
+* reset restores the default, so optran follows every reset.
 set wr_singlescale
 set wr_vecnames
 alterparam band = 0
 reset
+optran 0 0 0 100n 80u 0
 tran 1n 16.000u
 let vin = v(in_p)-v(in_n)
 let vout = v(out_p)-v(out_n)
@@ -26,6 +30,7 @@ wrdata compression_band0.txt vin vout
 destroy
 alterparam band = 1
 reset
+optran 0 0 0 100n 80u 0
 tran 1n 10.667u
 let vin = v(in_p)-v(in_n)
 let vout = v(out_p)-v(out_n)
@@ -33,6 +38,7 @@ wrdata compression_band1.txt vin vout
 destroy
 alterparam band = 2
 reset
+optran 0 0 0 100n 80u 0
 tran 1n 8.000u
 let vin = v(in_p)-v(in_n)
 let vout = v(out_p)-v(out_n)
@@ -40,6 +46,7 @@ wrdata compression_band2.txt vin vout
 destroy
 alterparam band = 3
 reset
+optran 0 0 0 100n 80u 0
 tran 1n 5.333u
 let vin = v(in_p)-v(in_n)
 let vout = v(out_p)-v(out_n)

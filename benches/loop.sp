@@ -30,26 +30,29 @@ cop out_p 0 200f
 con out_n 0 200f
 
 * released start-up and the design's bias voltages as the starting guess
-.nodeset v(xbias.xstart.kick)=0.01 v(vbn)=0.55 v(drive)=0.55 v(vbp)=0.63 v(vcm)=0.566
-.nodeset v(xbias.x)=0.64 v(xbias.tap)=0.64
+.nodeset v(vbn)=0.34 v(vbp)=0.675 v(vcm)=0.6 v(xbias.x)=0.565 v(xbias.tap)=0.565
+.nodeset v(xbias.kick)=0 v(xbias.iref)=0.555 v(xbias.nbias)=0.34 v(xbias.vcasn)=0.653 v(xbias.vcasp)=0.353
+.nodeset v(xbias.xrep.d1)=0.6 v(xbias.xrep.d2)=0.68 v(xbias.xrep.src)=0.234
+.nodeset v(drive)=0.34 v(mid_p)=0.6 v(mid_n)=0.6 v(out_p)=0.6 v(out_n)=0.6
 
 .include ../cells/bias_loop.spice
 .include ../cells/section_a.spice
 .include ../cells/section_b.spice
 .include ../cells/cccii_bank.spice
 
-* Newton fails from these node sets on the present cells and gmin stepping fails after it, so the
-* operating point goes straight to source stepping, which is five times faster here.
-.option noopiter gminsteps=0
 
 .control
 set num_threads=1
+* Newton and gmin stepping fail from the node sets (see the design notes), so every operating point is
+* a transient of 80 us (optran), which covers the 13 us input coupling and the common-mode loops.
+* reset restores the default, so optran follows every reset.
 set wr_singlescale
 set wr_vecnames
 
 foreach b 0 1 2 3
   alterparam band = $b
   reset
+  optran 0 0 0 100n 80u 0
   alter @vprobe[acmag] = 1
   ac dec 40 100 1e10
   wrdata loop_{$b}_series.txt v(vbn) i(vprobe)

@@ -13,12 +13,16 @@ vsig sig 0 dc 0 ac 1
 
 .control
 set num_threads=1
+* Newton and gmin stepping fail from the node sets (see the design notes), so every operating point is
+* a transient of 80 us (optran), which covers the 13 us input coupling and the common-mode loops.
+* reset restores the default, so optran follows every reset.
 set wr_singlescale
 set wr_vecnames
 
 foreach b 0 1 2 3
   alterparam band = $b
   reset
+  optran 0 0 0 100n 80u 0
   ac dec 100 1e6 40e6
   let gain = db((v(out_p)-v(out_n))/(v(in_p)-v(in_n)))
   wrdata noise_ac_band{$b}.txt gain

@@ -26,8 +26,8 @@ cwvbp vbp vss 100f
 cwvcm vcm vss 100f
 
 * tail monitor: a unit tail and its switch on vbn, drain held near the pairs' common source
-xmon dmon vbn smon vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsw smon vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmon dmon vbn smon vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmsw smon vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 vmon dsrc dmon 0
 emon dsrc 0 vol='min(0.3, v(vdd)/4)'
 

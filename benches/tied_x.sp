@@ -47,26 +47,29 @@ vprep grep nrep dc 0 ac 0
 iirep 0 grep dc 0 ac 0
 
 * released start-up and the design's bias voltages as the starting guess
-.nodeset v(xbias.xcore.xstart.kick)=0.01 v(vbn)=0.55 v(vbp)=0.63 v(vcm)=0.566
-.nodeset v(nrep)=0.64 v(grep)=0.64 v(xbias.xcore.tap)=0.64
+.nodeset v(vbn)=0.34 v(vbp)=0.675 v(vcm)=0.6 v(xbias.xcore.x)=0.565 v(xbias.xcore.tap)=0.565
+.nodeset v(xbias.xcore.kick)=0 v(xbias.xcore.iref)=0.555 v(xbias.xcore.nbias)=0.34 v(xbias.xcore.vcasn)=0.653 v(xbias.xcore.vcasp)=0.353
+.nodeset v(xbias.xcore.xrep.d1)=0.6 v(xbias.xcore.xrep.d2)=0.68 v(xbias.xcore.xrep.src)=0.234
+.nodeset v(mid_p)=0.6 v(mid_n)=0.6 v(out_p)=0.6 v(out_n)=0.6 v(nrep)=0.565 v(grep)=0.565
 
 .include ../cells/bias_loop.spice
 .include ../cells/section_a.spice
 .include ../cells/section_b.spice
 .include ../cells/cccii_bank.spice
 
-* Newton fails from these node sets on the present cells and gmin stepping fails after it, so the
-* operating point goes straight to source stepping.
-.option noopiter gminsteps=0
 
 .control
 set num_threads=1
+* Newton and gmin stepping fail from the node sets (see the design notes), so every operating point is
+* a transient of 80 us (optran), which covers the 13 us input coupling and the common-mode loops.
+* reset restores the default, so optran follows every reset.
 set wr_singlescale
 set wr_vecnames
 
 foreach b 0 1 2 3
   alterparam band = $b
   reset
+  optran 0 0 0 100n 80u 0
   foreach k afb ain bfb bin rep
     alter vp{$k} acmag = 1
     ac dec 40 1e4 1e10

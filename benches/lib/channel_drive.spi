@@ -36,6 +36,12 @@ rt0 t0_drv t0 1k
 
 xdut in_p in_n out_p out_n en2 en1 en0 t4 t3 t2 t1 t0 vdd vss channel
 
-* released start-up as the starting guess of the operating point
-.nodeset v(xdut.xbias.xcore.xstart.kick)=0.01 v(xdut.vbn)=0.55 v(xdut.vcm)=0.566 v(xdut.vbp)=0.63 v(xdut.xbias.xcore.x)=0.64 v(xdut.xbias.xcore.tap)=0.64
-.nodeset v(xdut.ia_p)=0.566 v(xdut.ia_n)=0.566 v(xdut.mid_p)=0.55 v(xdut.mid_n)=0.55 v(out_p)=0.64 v(out_n)=0.64
+* starting guess of the operating point: the design's bias voltages at tt, the same at every corner
+.nodeset v(xdut.vbn)=0.34 v(xdut.vbp)=0.675 v(xdut.vcm)=0.6 v(xdut.xbias.xcore.x)=0.565 v(xdut.xbias.xcore.tap)=0.565
+.nodeset v(xdut.xbias.xcore.kick)=0 v(xdut.xbias.xcore.iref)=0.555 v(xdut.xbias.xcore.nbias)=0.34
+.nodeset v(xdut.xbias.xcore.xrep.d1)=0.6 v(xdut.xbias.xcore.xrep.d2)=0.68 v(xdut.xbias.xcore.xrep.src)=0.234
+.nodeset v(xdut.xbias.xcore.vcasn)=0.653 v(xdut.xbias.xcore.vcasp)=0.353
+.nodeset v(xdut.ia_p)=0.6 v(xdut.ia_n)=0.6 v(xdut.mid_p)=0.6 v(xdut.mid_n)=0.6 v(out_p)=0.6 v(out_n)=0.6
+.nodeset v(xdut.xa.lp_p)=0.6 v(xdut.xa.lp_n)=0.6 v(xdut.xb.lp_p)=0.6 v(xdut.xb.lp_n)=0.6
+.nodeset v(xdut.xa.xcore.xfb)=0.6 v(xdut.xa.xcore.xin)=0.6 v(xdut.xb.xcore.xfb)=0.6 v(xdut.xb.xcore.xin)=0.6
+.nodeset v(xdut.xa.xcore.vcasn)=0.653 v(xdut.xa.xcore.vcasp)=0.353 v(xdut.xb.xcore.vcasn)=0.653 v(xdut.xb.xcore.vcasp)=0.353
