@@ -1,7 +1,7 @@
 # Layout of section B: Magic draws every level from layout/section_b.tcl, and the GDS of each
 # checked cell gets the resistor markers that Magic leaves out.
 
-LAYOUT_CHECKS := cccii_u1z1 cccii_bank_z1 cccii_bank_z2 biquad_b
+LAYOUT_CHECKS := cccii_u1z1 cccii_bank_z1 cccii_bank_z2 cascode_bias biquad_b
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

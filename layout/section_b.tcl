@@ -91,9 +91,9 @@ proc gather {layers names} {
     return $boxes
 }
 
-# Each device is a cell of its own, drawn once. cell(NAME) holds its outline, its active
-# area and the metal2 pads of its terminals: d, s and g for a transistor, top and bottom
-# for a resistor.
+# Each device is a cell of its own, drawn once: kind n or p for a transistor, r for rppd,
+# h for rhigh and c for cap_cmim. cell(NAME) holds its outline, its active area and the
+# metal2 pads of its terminals: d, s and g for a transistor, top and bottom for a resistor.
 proc device {kind w l} {
     global cell
     set name [string map {. p} "${kind}_w${w}_l${l}"]
@@ -125,6 +125,8 @@ proc device {kind w l} {
         }
     } elseif {$kind eq "r"} {
         sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l nx 1 guard 0 bar 0 doports 0]]
+    } elseif {$kind eq "h"} {
+        sg13g2::rhigh_draw [dict merge [sg13g2::rhigh_defaults] [list w $w l $l nx 1 guard 0 bar 0 doports 0]]
     } else {
         # The kit allows 5625 um2 in one MIM, so a larger capacitor is drawn as a column of
         # equal ones, their plates joined by the generator.
@@ -145,14 +147,14 @@ proc device {kind w l} {
         set active [union [gather $layers {ndiff pdiff ndiffc pdiffc nmos pmos}]]
         set sides {d s g}
     } else {
-        set outline [union [gather $layers {ppolyres poly polycont metal1 via1 metal2}]]
+        set outline [union [gather $layers {ppolyres xpolyres poly polycont metal1 via1 metal2}]]
         set active $outline
         set sides {top bottom}
     }
     foreach side $sides { set part($side) {} }
     foreach pad $pads {
         lassign $pad x1 y1 x2 y2
-        if {$kind eq "r"} {
+        if {$kind in {r h}} {
             set side [expr {$y1 > 0 ? "top" : "bottom"}]
         } else {
             set x [expr {($x1 + $x2) / 2.0}]
@@ -169,17 +171,19 @@ proc device {kind w l} {
 
 # A finger is {device {net of each terminal}}: drain, source and gate of a transistor, or
 # top and bottom of a resistor. Drains, sources and resistor tops reach the channel above
-# the row, gates and resistor bottoms the channel below.
+# the row, gates and resistor bottoms the channel below. A row is {kind fingers}: n or p
+# transistors, r for rppd and h for rhigh resistors. Every row but an rhigh one has a tie
+# ring, whose rail (vss, or vdd for p) it reaches in the channel above.
 proc terminals {name} {
     global cell
-    return [expr {[dict get $cell($name) kind] eq "r" ? {top bottom} : {d s g}}]
+    return [expr {[dict get $cell($name) kind] in {r h} ? {top bottom} : {d s g}}]
 }
 proc upward {terminal} { return [expr {$terminal in {d s top}}] }
 
 # Resistors keep the generator's own array pitch.
 proc gap {name} {
     global cell
-    return [expr {[dict get $cell($name) kind] eq "r" ? 0.48 : 0.3}]
+    return [expr {[dict get $cell($name) kind] in {r h} ? 0.48 : 0.3}]
 }
 
 proc row_width {fingers} {
@@ -193,44 +197,61 @@ proc row_width {fingers} {
     return [expr {$width - [gap $name]}]
 }
 
-proc channel_nets {fingers up {extra {}}} {
-    set nets $extra
+set ring_width 0.36
+proc clearance {kind} { return [expr {$kind in {r h} ? 0.6 : 0.35}] }
+proc rail {kind} { return [expr {$kind eq "p" ? "vdd" : "vss"}] }
+
+# Where each finger of a row goes across, and the pins it puts into the channels below (2 r)
+# and above (2 r + 1): {channel net x}
+proc plan_row {row index x_centre} {
+    global cell ring_width
+    lassign $row kind fingers
+    set width [row_width $fingers]
+    set x [expr {$x_centre - $width / 2.0}]
+    set ring_left [expr {$x - [clearance $kind] - $ring_width}]
+    set places {}
+    set pins {}
+    if {$kind ne "h"} { lappend pins [list [expr {2 * $index + 1}] [rail $kind] [expr {$ring_left + $ring_width / 2.0}]] }
     foreach finger $fingers {
         lassign $finger name terminal_nets
+        lassign [dict get $cell($name) active] ax1 ay1 ax2 ay2
+        set origin_x [expr {$x - $ax1}]
+        lappend places $origin_x
         foreach terminal [terminals $name] net $terminal_nets {
-            if {[upward $terminal] == $up && $net ni $nets} { lappend nets $net }
+            lassign [dict get $cell($name) $terminal] px1 py1 px2 py2
+            lappend pins [list [expr {2 * $index + [upward $terminal]}] $net [expr {$origin_x + ($px1 + $px2) / 2.0}]]
         }
+        set x [expr {$x + $ax2 - $ax1 + [gap $name]}]
     }
-    return [lsort $nets]
+    return [list $places $pins $ring_left [expr {$x - [gap $name] + [clearance $kind] + $ring_width}]]
 }
 
-set track_pitch 0.6
-set channel_margin 0.45
-proc channel {nets y} {
-    global tracks track_pitch channel_margin
-    set index [array size tracks]
-    set tracks($index) [dict create]
-    foreach net $nets {
-        dict set tracks($index) $net [expr {$y + $channel_margin + [llength [dict keys $tracks($index)]] * $track_pitch}]
+# Tracks of a channel: each net's bus runs from its first pin to its last, or to its trunk,
+# and nets whose buses do not meet share a track (left-edge packing). Returns {net track}.
+proc pack_tracks {spans} {
+    set ends {}
+    set tracks [dict create]
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x1 x2
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] > $x1 - 0.6} { incr track }
+        if {$track == [llength $ends]} { lappend ends $x2 } else { lset ends $track $x2 }
+        dict set tracks $net $track
     }
-    return $index
-}
-proc channel_top {index} {
-    global tracks channel_margin
-    return [expr {[tcl::mathfunc::max {*}[dict values $tracks($index)]] + $channel_margin}]
+    return $tracks
 }
 
-# A metal2 stub from a pad to its track, with a via2 onto the bus there
-proc stub {x y index net} {
-    global tracks bus
-    set track [dict get $tracks($index) $net]
-    vwire m2 $y [expr {$track > $y ? $track + 0.15 : $track - 0.15}] $x 0.2
-    via via2 $x $track
-    dict lappend bus($index) $net $x
+set track_pitch 0.7
+set channel_margin 0.4
+proc track_count {tracks} {
+    return [expr {[dict size $tracks] ? [tcl::mathfunc::max {*}[dict values $tracks]] + 1 : 1}]
+}
+proc channel_height {count} {
+    global track_pitch channel_margin
+    return [expr {2 * $channel_margin + ($count - 1) * $track_pitch}]
 }
 
-# Tie ring of substrate (p) or well (n) contacts around a box, its metal1 0.3 wide
-set ring_width 0.36
+# Tie ring of substrate (n rows) or well (p rows) contacts around a box, its metal1 0.3 wide
 proc ring {kind x1 y1 x2 y2} {
     global ring_width
     set t $ring_width
@@ -243,127 +264,177 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
-# One row of kind n, p or r, its ring and its two channels, drawn from y upward.
-# Returns the top of the upper channel.
-proc draw_row {row y x_centre} {
-    global cell ring_width tracks
-    lassign $row kind fingers
-    set rail [expr {$kind eq "p" ? "vdd" : "vss"}]
-    set below [channel [channel_nets $fingers 0] $y]
-
-    set bottom 1e9
-    set top -1e9
-    foreach finger $fingers {
-        lassign [dict get $cell([lindex $finger 0]) outline] x1 y1 x2 y2
-        lassign [dict get $cell([lindex $finger 0]) active] ax1 ay1 ax2 ay2
-        set bottom [expr {min($bottom, $y1 - $ay1)}]
-        set top [expr {max($top, $y2 - $ay1)}]
-    }
-    set clearance [expr {$kind eq "r" ? 0.6 : 0.35}]
-    set ring_bottom [expr {[channel_top $below] + 0.3}]
-    set base [expr {$ring_bottom + $ring_width + $clearance - $bottom}]
-    set ring_top [expr {$base + $top + $clearance + $ring_width}]
-    set width [row_width $fingers]
-    set x [expr {$x_centre - $width / 2.0}]
-    set ring_left [expr {$x - $clearance - $ring_width}]
-    set ring_right [expr {$x + $width + $clearance + $ring_width}]
-    ring $kind $ring_left $ring_bottom $ring_right $ring_top
-    if {$kind eq "p"} {
-        rect nwell [expr {$ring_left - 0.4}] [expr {$ring_bottom - 0.4}] [expr {$ring_right + 0.4}] [expr {$ring_top + 0.4}]
-    }
-    set above [channel [channel_nets $fingers 1 [list $rail]] [expr {$ring_top + 0.3}]]
-
-    # the ring's tie at its upper left corner
-    set tie_x [expr {$ring_left + $ring_width / 2.0}]
-    set tie_y [expr {$ring_top - $ring_width / 2.0}]
-    via via1 $tie_x $tie_y
-    stub $tie_x $tie_y $above $rail
-
-    foreach finger $fingers {
-        lassign $finger name terminal_nets
-        lassign [dict get $cell($name) active] ax1 ay1 ax2 ay2
-        set origin_x [expr {$x - $ax1}]
-        set origin_y [expr {$base - $ay1}]
-        box [q $origin_x]um [q $origin_y]um [q $origin_x]um [q $origin_y]um
-        getcell $name child 0 0
-        foreach terminal [terminals $name] net $terminal_nets {
-            lassign [dict get $cell($name) $terminal] px1 py1 px2 py2
-            set pin_x [expr {$origin_x + ($px1 + $px2) / 2.0}]
-            if {[upward $terminal]} {
-                stub $pin_x [expr {$origin_y + $py2 - 0.1}] $above $net
-            } else {
-                stub $pin_x [expr {$origin_y + $py1 + 0.1}] $below $net
-            }
-        }
-        set x [expr {$x + $ax2 - $ax1 + [gap $name]}]
-    }
-    return [channel_top $above]
+# A metal2 stub from a pad to its track, with a via2 onto the bus there
+proc stub {x y track} {
+    vwire m2 $y [expr {$track > $y ? $track + 0.15 : $track - 0.15}] $x 0.2
+    via via2 $x $track
 }
 
-# Buses along the tracks, and metal4 trunks joining the channels of a net. A port's
-# trunk runs the whole height, so that the level above can meet it anywhere.
-proc draw_nets {ports width height} {
-    global bus tracks
-    set spans [dict create]
-    foreach index [array names bus] {
-        dict for {net xs} $bus($index) {
-            dict lappend spans $net [list $index [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+# A block of rows, drawn bottom up and centred, with metal3 buses along its channels and
+# metal4 trunks joining the channels of a net. A port's trunk also crosses the band of
+# port_band either side of the block's middle, where the level above meets it on metal5.
+# block(NAME) holds its size and the x of each trunk.
+set port_band 16.0
+proc plan_block {rows ports least_width} {
+    global cell
+    set width $least_width
+    foreach row $rows { set width [expr {max($width, [row_width [lindex $row 1]] + 2.0)}] }
+
+    # across: fingers, pins, and which nets need a trunk
+    set plans {}
+    set channels [dict create]
+    set index 0
+    foreach row $rows {
+        set plan [plan_row $row $index [expr {$width / 2.0}]]
+        lappend plans $plan
+        foreach pin [lindex $plan 1] {
+            lassign $pin channel net x
+            dict lappend channels $channel $net $x
         }
+        incr index
+    }
+    set reached [dict create]
+    dict for {channel pins} $channels {
+        foreach {net x} $pins { dict set reached $net $channel 1 }
     }
     set trunked $ports
-    foreach net [lsort [dict keys $spans]] {
-        if {$net ni $trunked && [llength [dict get $spans $net]] > 1} { lappend trunked $net }
+    foreach net [lsort [dict keys $reached]] {
+        if {$net ni $trunked && [dict size [dict get $reached $net]] > 1} { lappend trunked $net }
+    }
+    foreach net $ports {
+        if {![dict exists $reached $net]} { error "port $net reaches no device" }
     }
     set pitch [expr {double($width) / ([llength $trunked] + 1)}]
     if {$pitch < 0.8} { error "no room for [llength $trunked] trunks in $width um" }
     set trunks [dict create]
-    foreach net $trunked {
-        dict set trunks $net [q [expr {[dict size $trunks] * $pitch + $pitch}]]
-    }
-    dict for {net segments} $spans {
-        set low $height
-        set high 0
-        foreach segment $segments {
-            lassign $segment index x1 x2
-            set y [dict get $tracks($index) $net]
-            if {[dict exists $trunks $net]} {
-                set x [dict get $trunks $net]
-                set x1 [expr {min($x1, $x)}]
-                set x2 [expr {max($x2, $x)}]
-                via via3 $x $y
-                set low [expr {min($low, $y)}]
-                set high [expr {max($high, $y)}]
-            }
+    foreach net $trunked { dict set trunks $net [q [expr {([dict size $trunks] + 1) * $pitch}]] }
+
+    # each channel's buses and their tracks
+    set buses [dict create]
+    set packed [dict create]
+    dict for {channel pins} $channels {
+        set extent [dict create]
+        foreach {net x} $pins {
+            if {[dict exists $trunks $net]} { dict lappend extent $net [dict get $trunks $net] }
+            dict lappend extent $net $x
+        }
+        set spans {}
+        dict for {net xs} $extent {
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
             # at least the metal3 area rule
             set middle [expr {($x1 + $x2) / 2.0}]
             set half [expr {max(($x2 - $x1) / 2.0 + 0.15, 0.3)}]
-            hwire m3 [expr {$middle - $half}] [expr {$middle + $half}] $y 0.3
+            lappend spans [list $net [expr {$middle - $half}] [expr {$middle + $half}]]
         }
-        if {[dict exists $trunks $net]} {
-            if {$net in $ports} { lassign [list 0 $height] low high }
-            vwire m4 [expr {$low - 0.15}] [expr {$high + 0.15}] [dict get $trunks $net] 0.3
-        }
+        dict set buses $channel $spans
+        dict set packed $channel [pack_tracks $spans]
     }
-    foreach net $ports {
-        if {![dict exists $spans $net]} { error "port $net reaches no device" }
-    }
-    return $trunks
+
+    set counts [dict create]
+    dict for {channel tracks} $packed { dict set counts $channel [track_count $tracks] }
+    return [dict create width $width plans $plans trunks $trunks buses $buses packed $packed counts $counts]
 }
 
-# A block of rows, drawn bottom up and centred. block(NAME) holds its size and the x of
-# each port's trunk.
-proc draw_block {name rows ports {least_width 0}} {
-    global bus tracks block
-    array unset bus
-    array unset tracks
-    set width $least_width
-    foreach row $rows { set width [expr {max($width, [row_width [lindex $row 1]] + 2.0)}] }
+proc draw_block {name rows ports {least_width 0} {floor {}}} {
+    global cell block ring_width track_pitch channel_margin port_band
+    set planned [plan_block $rows $ports $least_width]
+    dict with planned {}
+    dict for {channel count} $floor {
+        if {![dict exists $counts $channel] || [dict get $counts $channel] < $count} { dict set counts $channel $count }
+    }
+
+    # up: rows, rings, devices and stubs
     load $name -quiet
     set y 0
-    foreach row $rows { set y [draw_row $row $y [expr {$width / 2.0}]] }
-    set trunks [draw_nets $ports $width $y]
+    set track_y [dict create]
+    set index 0
+    foreach row $rows plan $plans {
+        lassign $row kind fingers
+        lassign $plan places pins ring_left ring_right
+        foreach side {0 1} {
+            set channel [expr {2 * $index + $side}]
+            if {$side} { set y [expr {$ring_top + 0.3}] }
+            set tracks [expr {[dict exists $packed $channel] ? [dict get $packed $channel] : {}}]
+            dict for {net track} $tracks {
+                dict set track_y $channel $net [expr {$y + $channel_margin + $track * $track_pitch}]
+            }
+            set count [expr {[dict exists $counts $channel] ? [dict get $counts $channel] : 1}]
+            set y [expr {$y + [channel_height $count]}]
+            if {$side} { break }
+
+            # the row itself between its two channels
+            set bottom 1e9
+            set top -1e9
+            foreach finger $fingers {
+                lassign [dict get $cell([lindex $finger 0]) outline] x1 y1 x2 y2
+                lassign [dict get $cell([lindex $finger 0]) active] ax1 ay1 ax2 ay2
+                set bottom [expr {min($bottom, $y1 - $ay1)}]
+                set top [expr {max($top, $y2 - $ay1)}]
+            }
+            set ring_bottom [expr {$y + 0.3}]
+            set base [expr {$ring_bottom + $ring_width + [clearance $kind] - $bottom}]
+            set ring_top [expr {$base + $top + [clearance $kind] + $ring_width}]
+        }
+        if {$kind ne "h"} { ring $kind $ring_left $ring_bottom $ring_right $ring_top }
+        if {$kind eq "p"} {
+            rect nwell [expr {$ring_left - 0.4}] [expr {$ring_bottom - 0.4}] [expr {$ring_right + 0.4}] [expr {$ring_top + 0.4}]
+        }
+        foreach pin $pins {
+            lassign $pin channel net x
+            set y_pin [dict get $track_y $channel $net]
+            if {$channel % 2 && $net eq [rail $kind] && abs($x - $ring_left - $ring_width / 2.0) < 0.01} {
+                # the ring's tie at its upper left corner
+                set tie_y [expr {$ring_top - $ring_width / 2.0}]
+                via via1 $x $tie_y
+                stub $x $tie_y $y_pin
+            }
+        }
+        foreach finger $fingers origin_x $places {
+            lassign $finger device terminal_nets
+            lassign [dict get $cell($device) active] ax1 ay1 ax2 ay2
+            set origin_y [expr {$base - $ay1}]
+            box [q $origin_x]um [q $origin_y]um [q $origin_x]um [q $origin_y]um
+            getcell $device child 0 0
+            foreach terminal [terminals $device] net $terminal_nets {
+                lassign [dict get $cell($device) $terminal] px1 py1 px2 py2
+                set x [expr {$origin_x + ($px1 + $px2) / 2.0}]
+                if {[upward $terminal]} {
+                    stub $x [expr {$origin_y + $py2 - 0.1}] [dict get $track_y [expr {2 * $index + 1}] $net]
+                } else {
+                    stub $x [expr {$origin_y + $py1 + 0.1}] [dict get $track_y [expr {2 * $index}] $net]
+                }
+            }
+        }
+        incr index
+    }
+    set height $y
+
+    # buses and trunks
+    set reach [dict create]
+    dict for {channel spans} $buses {
+        foreach span $spans {
+            lassign $span net x1 x2
+            set y [dict get $track_y $channel $net]
+            hwire m3 $x1 $x2 $y 0.3
+            if {[dict exists $trunks $net]} {
+                via via3 [dict get $trunks $net] $y
+                dict lappend reach $net $y
+            }
+        }
+    }
+    dict for {net x} $trunks {
+        set ys [dict get $reach $net]
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        if {$net in $ports} {
+            set low [expr {min($low, $height / 2.0 - $port_band)}]
+            set high [expr {max($high, $height / 2.0 + $port_band)}]
+        }
+        vwire m4 [expr {$low - 0.15}] [expr {$high + 0.15}] $x 0.3
+    }
     save $name
-    set block($name) [dict create width $width height $y trunks $trunks]
+    set block($name) [dict create width $width height $height trunks $trunks counts $counts]
 }
 
 # Metal5 lines across a block, one for each port, joined to the port's trunk; the level above
@@ -473,8 +544,16 @@ proc slice_rows {u z} {
 
 set slice_ports {y x z vbn vbp vcasn vcasp vcmfb en vdd vss}
 
-foreach {u z} {1 1 2 1 4 1 1 2 2 2 4 2} {
-    draw_block slice_u${u}z$z [slice_rows $u $z] $slice_ports 32
+# The slices of a bank take the larger of their channels, so that their rows line up across
+# the bank.
+foreach z {1 2} {
+    set floor [dict create]
+    foreach u {1 2 4} {
+        dict for {channel count} [dict get [plan_block [slice_rows $u $z] $slice_ports 32] counts] {
+            if {![dict exists $floor $channel] || [dict get $floor $channel] < $count} { dict set floor $channel $count }
+        }
+    }
+    foreach u {1 2 4} { draw_block slice_u${u}z$z [slice_rows $u $z] $slice_ports 32 $floor }
 }
 
 # Slice bank
@@ -746,6 +825,10 @@ proc write_check {cell name labels} {
         label $net c $layer
     }
     gds write $name.gds
+    if {[feedback count] > 0} {
+        feedback save $name.feedback
+        error "Magic reports [feedback count] problems in $name, listed in $name.feedback"
+    }
 }
 
 set labels {}
@@ -758,6 +841,9 @@ foreach z {1 2} {
     dict for {net y} [dict get $bank(bank_z$z) lines] { lappend labels [list $net 0.3 $y m5] }
     write_check bank_z$z cccii_bank_z$z $labels
 }
+set labels {}
+dict for {net y} [dict get $block(cascode_b) lines] { lappend labels [list $net 0.3 $y m5] }
+write_check cascode_b cascode_bias $labels
 write_check core_b biquad_b [dict get $core labels]
 puts "section_b: done"
 quit -noprompt
