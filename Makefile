@@ -34,7 +34,7 @@ typical: all
 BENCH ?= ac
 CORNER ?= tt
 bench: all
-	signoff sim benches/every_row.toml $(BENCH) --corner $(CORNER) --samples 0
+	signoff sim signoff/channel_filter.toml $(BENCH) --corner $(CORNER) --samples 0
 
 signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Trim search at 27 C, then f0 of every band from -40 to 85 C at the chosen code.
+"""Trim search at 27 C, then f0 of every band at -40, 27 and 85 C at the chosen code.
 
-Runs as a command bench: each evaluation is one ngspice run of the channel with the corner's header and
-netlist, so every run of one sample draws the same mismatch (same seed, same devices).
+Runs as a command bench: each evaluation is one ngspice run with the corner's header and netlist, so every
+run of one sample draws the same mismatch (same seed, same devices).
 """
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -16,17 +17,37 @@ from measure import MeasureError, response, wrdata
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NOMINAL_HZ = (4e6, 6e6, 8e6, 12e6)
 TEMPERATURES = (-40, 27, 85)
+CALIBRATION_CODE = 16
+CODES = range(32)
+STEP = 1.019     # string ratio per code, from the tap table; the proxy checks the codes around the pick
 HIERARCHY = ("cells/channel.spice", "cells/bias_loop.spice", "cells/section_a.spice", "cells/section_b.spice",
              "cells/cccii_bank.spice")
 
+# Newton fails from the node sets (see the design notes), so every operating point is a transient.
+CHANNEL_OPTRAN = "optran 0 0 0 100n 80u 0"
+PROXY_OPTRAN = "optran 0 0 0 100n 20u 0"
 
-def deck(code, temperature, name, bands=range(4)):
+
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines() if line.strip().lower().startswith("error")]
+    if result.returncode != 0 or failed:
+        raise SystemExit(f"trim: ngspice failed in {name}; see {name}.log")
+    return log
+
+
+def channel_deck(code, temperature, name):
     includes = "\n".join(f".include {ROOT / path}" for path in HIERARCHY)
     bands = "\n".join(f"""alterparam band = {band}
 reset
+{CHANNEL_OPTRAN}
 ac dec 200 1e6 40e6
 let gain = db((v(out_p)-v(out_n))/(v(in_p)-v(in_n)))
-wrdata {name}_band{band}.txt gain""" for band in bands)
+wrdata {name}_band{band}.txt gain""" for band in range(4))
     return f"""* trim evaluation, code {code}, {temperature} C
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -45,57 +66,94 @@ set wr_vecnames
 """
 
 
-def f0_errors(folder, code, temperature, bands=range(4)):
-    """f0 error in % of the given bands at one code and temperature."""
-    name = f"code{code}_t{temperature}_b{''.join(map(str, bands))}".replace("-", "m")
-    path = folder / f"{name}.sp"
-    path.write_text(deck(code, temperature, name, bands))
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    failed = [line for line in (run.stdout + run.stderr).splitlines() if line.strip().lower().startswith("error")]
-    if run.returncode != 0 or failed:
-        raise SystemExit(f"trim: ngspice failed at code {code}, {temperature} C; see {name}.log")
-    errors = []
-    for band in bands:
-        nominal = NOMINAL_HZ[band]
+def channel_f0(folder, code, temperature):
+    """f0 of the four bands at one code and temperature, in Hz."""
+    name = f"code{code}_t{temperature}".replace("-", "m")
+    run(folder, name, channel_deck(code, temperature, name))
+    f0 = []
+    for band in range(4):
         sweep = wrdata.read(folder / f"{name}_band{band}.txt")
-        errors.append(response.f0_error_pct(response.centre_frequency(sweep["frequency"], sweep["gain"]), nominal))
-    return errors
+        f0.append(response.centre_frequency(sweep["frequency"], sweep["gain"]))
+    return f0
 
 
-def search(folder):
-    """Code whose 4 MHz band lies nearest its nominal f0 at 27 C. f0 falls as the code rises.
+def proxy_deck(codes):
+    """Bias loop with one unit slice on its lines; the unit gm at each code from one operating point."""
+    steps = "\n".join(f"""alterparam trim_code = {code}
+reset
+{PROXY_OPTRAN}
+ac lin 1 1k 1k
+let gm = -real(i(vxu))
+print gm""" for code in codes)
+    return f"""* trim proxy: unit gm against the code
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.param trim_code=16
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vt4 t4 0 {{vdd*floor(trim_code/16)}}
+vt3 t3 0 {{vdd*(floor(trim_code/8)-2*floor(trim_code/16))}}
+vt2 t2 0 {{vdd*(floor(trim_code/4)-2*floor(trim_code/8))}}
+vt1 t1 0 {{vdd*(floor(trim_code/2)-2*floor(trim_code/4))}}
+vt0 t0 0 {{vdd*(trim_code-2*floor(trim_code/2))}}
+xbias vbn vbp vcm t4 t3 t2 t1 t0 vdd vss bias_loop
+cvbn vbn vss 20p
+xcas vbn vbp vcm vcasn vcasp vdd vss cascode_bias
+xunit vcm xu zu vbn vbp vcasn vcasp vcmfb vdd vdd vss cccii units=1 zratio=1
+exu xu0 0 vol='v(vcm)'
+vxu xu xu0 dc 0 ac 1
+ezu zu 0 vol='v(vcm)'
+vcf vcmfb 0 0.4
+.nodeset v(vbn)=0.34 v(vbp)=0.675 v(vcm)=0.6 v(xbias.xcore.x)=0.565 v(xbias.xcore.tap)=0.565
+.include {ROOT / 'cells/bias_loop.spice'}
+.temp 27
+.control
+set num_threads=1
+{steps}
+.endc
+.end
+"""
 
-    Each evaluation costs a full operating point of the channel, so the search runs on one band, and the
-    other bands are only measured at the chosen code.
+
+def proxy_gm(folder, codes):
+    """Unit gm at the given codes at 27 C, in S."""
+    log = run(folder, "proxy", proxy_deck(codes))
+    values = [float(value) for value in re.findall(r"^gm = (\S+)", log, re.M)]
+    if len(values) != len(codes) or min(values) <= 0:
+        raise SystemExit(f"trim: the proxy gave {len(values)} positive unit gm values for {len(codes)} codes; see proxy.log")
+    return dict(zip(codes, values))
+
+
+def worst_error(calibration, scale):
+    return max(abs(f0 * scale / nominal - 1) for f0, nominal in zip(calibration, NOMINAL_HZ))
+
+
+def choose(folder, calibration):
+    """Code with the smallest worst-band f0 error, f0 scaled from the calibration code by the unit gm.
+
+    The tap table places the pick; the proxy then measures the unit gm at the calibration code and at the
+    pick and its neighbours, and the pick is made again on the measured gm.
     """
-    low, high = 0, 31
-    cache = {}
-
-    def worst(code):
-        if code not in cache:
-            cache[code] = f0_errors(folder, code, 27, bands=(0,))
-        return cache[code]
-
-    while high - low > 1:
-        middle = (low + high) // 2
-        if sum(worst(middle)) > 0:
-            low = middle
-        else:
-            high = middle
-    candidates = [code for code in range(low - 1, high + 2) if 0 <= code <= 31]
-    return min(candidates, key=lambda code: max(abs(error) for error in worst(code)))
+    table = min(CODES, key=lambda code: worst_error(calibration, STEP ** (CALIBRATION_CODE - code)))
+    codes = sorted({CALIBRATION_CODE} | {code for code in range(table - 2, table + 3) if code in CODES})
+    gm = proxy_gm(folder, codes)
+    errors = {code: worst_error(calibration, gm[code] / gm[CALIBRATION_CODE]) for code in codes}
+    return min(codes, key=errors.get), errors
 
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     try:
-        code = search(folder)
+        calibration = channel_f0(folder, CALIBRATION_CODE, 27)
+        code, errors = choose(folder, calibration)
         print(f"trim_code = {code}")
-        if code in (0, 31):
+        print(f"predicted_worst_error_pct = {100 * errors[code]:.3f}")
+        if code in (CODES[0], CODES[-1]):
             print(f"trim: the search ended on code {code}, the end of the range, so f0 may lie outside it")
         for temperature in TEMPERATURES:
-            for error in f0_errors(folder, code, temperature):
+            measured = calibration if (code, temperature) == (CALIBRATION_CODE, 27) else channel_f0(folder, code, temperature)
+            for f0, nominal in zip(measured, NOMINAL_HZ):
+                error = response.f0_error_pct(f0, nominal)
                 print(f"f0_error_pct = {abs(error):.3f}")
                 print(f"f0_signed_error_pct = {error:.3f}")
     except MeasureError as error:

@@ -39,14 +39,23 @@ part that grows with frequency, and the capacitor ratio takes out the constant Q
 resistors are rppd 1u by 1.9u in section A and 1u by 3u in section B, and sqrt(C_BP/C_LP) is 7 % above
 the nominal Q in section A and 8.6 % in section B.
 
-The bias loop's operating point is slow to find
------------------------------------------------
+The operating point fails Newton iteration
+------------------------------------------
 
-Every operating point of the whole channel fails plain Newton iteration and both gmin-stepping passes, and
-only source stepping converges. It costs about 45 s of CPU time for each band of the ac, noise, trim and
-cmfb benches (ac bench at tt, four bands in about 3 minutes). A start-up node set (``kick`` released) keeps
-it off the zero-current solution. The cause is not found yet, so the trim search runs on the 4 MHz band
-alone and measures the other bands only at the chosen code.
+Every operating point of the channel fails plain Newton iteration and both gmin-stepping passes, even
+with node sets on all of the bias loop's nodes, and source stepping fails after them. We cut the bias loop
+down in a scratch deck to find the cause. Without the start-up cell, dynamic gmin stepping converges in
+4 s, but onto a second state with vbn at the supply: once vbn passes about 0.57 V (tt) the replica's
+steered drain collapses, x falls below the tap and the amplifier keeps pushing. With a small NMOS diode
+on vbn that state goes away and gmin stepping lands on the right point (0.3365 V), so the start-up's latch
+is what stops Newton, and the latched high state is a second hazard. Neither is mended yet.
+
+The benches therefore take each operating point as a transient from the node sets (``optran 0 0 0 100n
+80u 0`` after every ``reset``). It costs 52 s of CPU time per channel operating point, against 158 s for
+the default sequence. Two traps cost time here. With 1 us steps the transient stalled for minutes, and
+a node set on the start-up's sense node kept the loop from ever being kicked. The 80 us covers the
+input coupling (3 MOhm and 4.4 pF), which starts far from vcm because vcm overshoots to about 1 V during
+start-up.
 
 Tanh-shaped clock bursts stopped the transient
 ----------------------------------------------
@@ -56,15 +65,32 @@ The first function and power benches built the 20 MHz clock from a behavioural s
 12.7 us and 4.6 us. Clocks are now PWL or PULSE sources with 1 ns edges, and every digital input carries
 20 fF of pin capacitance. The function bench then ran to the end and met its row (see the README).
 
-The filter stops working at slow_cold
--------------------------------------
+The filter stops working at slow_cold, and then everywhere
+----------------------------------------------------------
 
-At slow_cold (ss, 1.14 V, -40 C) the ac bench gave gains of -47 to -39 dB, and the trim bench chose
-code 2 at 27 C and then read f0 errors of -28.9 to -51.6 % at -40 C (full sign-off run of
-``benches/every_row.toml``, stopped after these benches). At tt the same benches give -0.62 to +0.08 dB
-and a trim code of 13. The cause is not isolated yet. The suspects are the headroom of the cascoded
-mirrors and of the bias loop's replica at 1.14 V and -40 C, where the slice bench alone (ideal tail
-reference) still works. The gain, trim and noise rows stay open until it is mended.
+At slow_cold the first build's channel read -47 to -39 dB. Once the slice was redrawn with every copy an
+exact multiple of its diode, the channel read -90 to -75 dB at every corner (CI run of the slice commit),
+because the bias loop no longer matched it. Its replica was scaled in L and its reference was taken from
+the steered drain, so a larger reference current lowered x further and the loop ran away. Two more
+faults turned up on the way, each in a scratch transient of the loop alone with a 20 pF tail load.
+
+- The reference current came from copies of the replica's drain 1, which the reference itself steers
+  towards, so the loop had positive feedback. It now comes from two sinks on vbn, a quarter of a unit
+  tail each, from x and from the bottom of the string.
+- With one mirror finger per pair on each drain, the steered drain ran its PMOS fingers out of
+  saturation at 1.2 times the servoed tail current, and x never crossed the tap. Two fingers per pair on
+  each drain, with 2 of 32 taken for the X port, keep the crossing at vbn 0.338, 0.391 and 0.301 V (tt,
+  slow_cold, fast_hot) and x above the tap up to about 0.57 V.
+- vcm collapsed whenever vbn overshot, because the vcm buffer sank only 4 uA. Its sink is now 12 uA,
+  and the error amplifier is biased from the vcm reference's own diode instead of vbn, which had fed
+  its slew current back into vbn.
+- At slow_cold the start-up never released. The kick set a tail current whose sense current, 0.78 uA,
+  equalled the release threshold. The sense port now has two fingers and the kick diode three tail
+  fingers instead of five.
+
+The loop then started at every corner and settled at vcm 0.601, 0.633 and 0.574 V. The channel works
+again at tt with the redrawn common-mode feedback. The results by corner are in the README, from the
+sign-off run.
 
 The start-up misses its limit on one ramp
 -----------------------------------------
