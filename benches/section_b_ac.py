@@ -86,11 +86,14 @@ def bias(folder):
 
 def section(folder, lines):
     body = (ROOT / "benches/section_b_ac.sp").read_text().split("\n", 1)[1]
-    body = body.replace("../build/", f"{ROOT}/build/")
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    # an extracted section is flat, so its inner node xb.xcore.n is named xb.xcore_n
+    if re.search(r"(?m)^\* section_b, extracted by", netlist.read_text(errors="replace")):
+        body = re.sub(r"\bxb\.xcore\.(\w+)", r"xb.xcore_\1", body)
     head = [
         "* Section B alone, biased from the loop's operating point",
         f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {netlist}",
         ".param " + " ".join(f"{line}_bias={value:.6f}" for line, value in lines.items()),
     ]
     run("\n".join(head) + "\n" + body, folder, "section")

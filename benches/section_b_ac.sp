@@ -1,4 +1,4 @@
-* Section B alone: AC response from its input pair to its band-pass nodes in every band, trim code 16
+* Section B alone: AC response from its input pair to its band-pass outputs in every band, trim code 16
 * benches/section_b_ac.py runs it with the bias voltages that the bias loop gives at the same corner, which it
 * sets as vbn_bias, vbp_bias and vcm_bias.
 
@@ -26,17 +26,13 @@ esn sn vcm sig 0 -0.5
 rsp sp in_p 500
 rsn sn in_n 500
 
-* section B, its common-mode feedback and the next stage's gates
-xb in_p in_n bp_p bp_n lp_p lp_n vbn vbp vcm fb_bp fb_lp en2 en1 en0 vdd vss biquad_b
-xcbp bp_p bp_n vcm fb_bp vbn vdd vss cmfb
-xclp lp_p lp_n vcm fb_lp vbn vdd vss cmfb
+* section B and the next stage's gates
+xb in_p in_n bp_p bp_n vbn vbp vcm en2 en1 en0 vdd vss section_b
 cop bp_p 0 200f
 con bp_n 0 200f
 
-.nodeset v(bp_p)=0.6 v(bp_n)=0.6 v(lp_p)=0.6 v(lp_n)=0.6 v(in_p)=0.6 v(in_n)=0.6
-.nodeset v(xb.xfb)=0.6 v(xb.xin)=0.6 v(xb.vcasn)=0.653 v(xb.vcasp)=0.353
-
-.include ../build/cells/cmfb.spice
+.nodeset v(bp_p)=0.6 v(bp_n)=0.6 v(in_p)=0.6 v(in_n)=0.6 v(xb.lp_p)=0.6 v(xb.lp_n)=0.6
+.nodeset v(xb.xcore.xfb)=0.6 v(xb.xcore.xin)=0.6 v(xb.xcore.vcasn)=0.653 v(xb.xcore.vcasp)=0.353
 
 .control
 set num_threads=1

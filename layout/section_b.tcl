@@ -592,6 +592,17 @@ proc draw_bank {name z} {
 draw_bank bank_z1 1
 draw_bank bank_z2 2
 
+# Sizes of passives, read from the netlists so that the two cannot drift apart
+set root [file dirname [file dirname [file normalize [info script]]]]
+proc passive {name {netlist cells/section_b.spice}} {
+    global root
+    set file [open $root/$netlist]
+    set text [read $file]
+    close $file
+    if {![regexp -line -nocase "^$name .* w=(\\S+)u l=(\\S+)u" $text -> w l]} { error "no $name in $netlist" }
+    return [list $w $l]
+}
+
 # Cascode bias
 
 # cells/cascode_bias.sch: its resistors, the NMOS sinks and their always-on switches, the PMOS
@@ -615,18 +626,103 @@ set cascode_ports {vbn vbp vcm vcasn vcasp vdd vss}
 draw_block cascode_b [cascode_rows] $cascode_ports 32
 port_lines cascode_b $cascode_ports 2.5
 
-# Core of section B (biquad_b in cells/section_b.spice)
+# Common-mode feedback (cells/cmfb.sch)
 
-# Sizes of the section's own passives, read from its netlist so that the two cannot drift apart
-set root [file dirname [file dirname [file normalize [info script]]]]
-proc passive {name} {
-    global root
-    set file [open $root/cells/section_b.spice]
-    set text [read $file]
-    close $file
-    if {![regexp -line "^$name .* w=(\\S+)u l=(\\S+)u" $text -> w l]} { error "no $name in cells/section_b.spice" }
-    return [list $w $l]
+# A resistor drawn as a chain of equal segments in series, joined end to end: the fingers from
+# net a to net b through name1, name2 ...
+proc chain {device count a b name} {
+    set fingers {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set from [expr {$index == 1 ? $a : "$name[expr {$index - 1}]"}]
+        set to [expr {$index == $count ? $b : "$name$index"}]
+        lappend fingers [list $device [expr {$index % 2 ? [list $to $from] : [list $from $to]}]]
+    }
+    return $fingers
 }
+
+# The averaging resistors in rhigh segments of about 50 um, the two chains interleaved in pairs
+# (ABBA); the error pair in common centroid; the loads in common centroid with their copies in
+# the middle; the zero's resistor in two rppd segments.
+proc cmfb_rows {} {
+    lassign [passive XRAP build/cells/cmfb.spice] w_avg l_avg
+    lassign [passive XRZ build/cells/cmfb.spice] w_zero l_zero
+    set segments [expr {2 * int(round($l_avg / 100.0))}]
+    set rh [device h $w_avg [q [expr {$l_avg / $segments}]]]
+    set rz [device r $w_zero [q [expr {$l_zero / 2.0}]]]
+    set np [device n 2 1]
+    set ns [device n 2 0.13]
+    set nd [device n 0.3 4]
+    set pl [device p 1 2]
+
+    set a [chain $rh $segments p avg ap]
+    set b [chain $rh $segments avg n an]
+    set averaging {}
+    for {set index 0} {$index < $segments} {incr index 2} {
+        set first [lrange $a $index [expr {$index + 1}]]
+        set second [lrange $b $index [expr {$index + 1}]]
+        lappend averaging {*}[expr {$index % 4 ? [concat $second $first] : [concat $first $second]}]
+    }
+    return [list \
+        [list h [with_dummies [list $rh {vss vss}] $averaging]] \
+        [list n [with_dummies [list $nd {vss vss vss}] [list [list $nd {dn vss dn}] [list $nd {vcmfb vss dn}]]]] \
+        [list n [list [list $ns {tsw vss vdd}] [list $np {tail tsw vbn}] [list $np {tail tsw vbn}] [list $ns {tsw vss vdd}]]] \
+        [list n [with_dummies [list $np {vss vss vss}] [centroid [list [list [list $np {da tail avg}] 4] \
+            [list [list $np {db tail vcm}] 4]]]]] \
+        [list p [with_dummies [list $pl {vdd vdd vdd}] [centroid [list [list [list $pl {da vdd da}] 10] \
+            [list [list $pl {vcmfb vdd da}] 1] [list [list $pl {dn vdd db}] 1] [list [list $pl {db vdd db}] 10]]]]] \
+        [list r [with_dummies [list $rz {vss vss}] [chain $rz 2 vcmfb cz rz]]]]
+}
+
+# The block's lines carry its ports and the two nets that its capacitors need (avg and cz).
+set cmfb_lines {p n vcm vcmfb vbn vdd vss avg cz}
+draw_block cmfb_rows_b [cmfb_rows] $cmfb_lines 120
+port_lines cmfb_rows_b $cmfb_lines 2.5
+
+# A capacitor with its plates brought down to metal5 lines below it on topmetal1 stubs: the top
+# plate straight down at top_x, the bottom plate out on a metal5 tab to bottom_x, clear of the
+# top plate. The stubs keep to their own 4 um grid columns.
+proc capacitor_down {device x y_bottom top_x top_y bottom_x bottom_y} {
+    global cell
+    lassign [dict get $cell($device) outline] x1 y1 x2 y2
+    set centre_y [expr {$y_bottom - $y1}]
+    box [q $x]um [q $centre_y]um [q $x]um [q $centre_y]um
+    getcell $device child 0 0
+    lassign [dict get $cell($device) top] tx1 ty1 tx2 ty2
+    vwire m6 $top_y [expr {$centre_y + $ty1 + 1.5}] $top_x 2.0
+    via via5 $top_x $top_y
+    set tab_y [expr {$centre_y + ($y1 + $y2) / 2.0}]
+    hwire m5 [expr {$x + ($bottom_x > $x ? $x2 - 0.5 : $x1 + 0.5)}] [expr {$bottom_x + ($bottom_x > $x ? 0.31 : -0.31)}] $tab_y 0.8
+    via via5 $bottom_x $tab_y
+    vwire m6 $bottom_y $tab_y $bottom_x 2.0
+    via via5 $bottom_x $bottom_y
+}
+
+# The CMFB in the coordinates of the section's left half: its block ends at x = -1, beside the
+# axis, and its capacitors stand above it, clear of the grid columns where the section's trunks
+# come up to the block's lines on either side.
+proc draw_cmfb {name} {
+    global block cell
+    set cc [device c {*}[passive XCC build/cells/cmfb.spice]]
+    set ca [device c {*}[passive XCAP build/cells/cmfb.spice]]
+    load $name -quiet
+    set width [dict get $block(cmfb_rows_b) width]
+    set height [dict get $block(cmfb_rows_b) height]
+    set x0 [expr {-1.0 - $width}]
+    box [q $x0]um 0 [q $x0]um 0
+    getcell cmfb_rows_b child 0 0
+    set lines [dict get $block(cmfb_rows_b) lines]
+    set caps_y [expr {$height + 3.0}]
+    capacitor_down $cc -42 $caps_y -38 [dict get $lines cz] -86 [dict get $lines vss]
+    capacitor_down $ca -94 $caps_y -94 [dict get $lines avg] -102 [dict get $lines n]
+    capacitor_down $ca -110 $caps_y -110 [dict get $lines p] -118 [dict get $lines avg]
+    save $name
+    set block($name) [dict create width $width height $height lines $lines x0 $x0]
+}
+draw_cmfb cmfb_b
+
+
+
+# Core of section B (biquad_b in cells/section_b.spice) and the whole section (section_b)
 
 # The banks stand in two columns mirrored about x = 0, p halves on the left: forward pair at
 # the bottom, then feedback and input pairs. Each bank port maps to a net of the section;
@@ -643,8 +739,10 @@ proc mirrored {net} {
 }
 
 # Topmetal1 trunks over each column on a 4 um grid, x = -(2 + 4 k) on the left and the
-# mirror image on the right; k = 17 holds vcm, which only the cascode bias uses.
-set column_nets {bp_p bp_n in_p vcmfb_lp vcmfb_bp en0 en1 en2 xin xfb lp_p vss vdd vbn vbp vcasn vcasp vcm}
+# mirror image on the right; joined nets have a topmetal2 line between their two trunks. At
+# k = 18 the right column carries lp_p up to its CMFB.
+set column_nets {bp_p bp_n in_p vcmfb_lp vcmfb_bp en0 en1 en2 xin xfb lp_p vss vdd vbn vbp vcasn vcasp vcm lp_n}
+set joined {bp_p bp_n vcmfb_lp vcmfb_bp en0 en1 en2 xin xfb vss vdd vbn vbp vcasn vcasp vcm lp_p}
 proc column_x {side k} { return [expr {$side * (2 + 4 * $k)}] }
 proc trunk_x {side net} {
     global column_nets
@@ -657,10 +755,9 @@ proc trunk_x {side net} {
 # into it; each vertical piece in the band keeps a grid column of its own.
 set tracks_below {vss lp_p lp_n xfb xin bp_p bp_n}
 set descending {-1 {bp_p xfb lp_p vss} 1 {bp_n xin lp_n}}
-set core_ports {in_p in_n bp_p bp_n lp_p lp_n vbn vbp vcm vcmfb_bp vcmfb_lp en2 en1 en0 vdd vss}
 
-proc draw_core {name} {
-    global block bank cell core_banks column_nets tracks_below descending core core_ports
+proc draw_core {name with_cmfb} {
+    global block bank cell core_banks column_nets joined tracks_below descending core section_ports
     # devices first, since drawing one makes it the edit cell
     set cbp [device c {*}[passive xcbp]]
     set clp [device c {*}[passive xclp]]
@@ -695,15 +792,31 @@ proc draw_core {name} {
     }
     set top [expr {$y - 2.0}]
 
+    # the two CMFBs above the columns, the one of the low-pass nodes mirrored on the right
+    if {$with_cmfb} {
+        set cmfb_y [expr {$top + 6.0}]
+        foreach orientation {{} h} {
+            box 0 [q $cmfb_y]um 0 [q $cmfb_y]um
+            getcell cmfb_b {*}$orientation child 0 0
+        }
+        foreach side {-1 1} nets {{p bp_p n bp_n vcmfb vcmfb_bp} {p lp_p n lp_n vcmfb vcmfb_lp}} {
+            foreach port {p n vcm vcmfb vbn vdd vss} {
+                set net [expr {[dict exists $nets $port] ? [dict get $nets $port] : $port}]
+                set line_y [expr {$cmfb_y + [dict get $block(cmfb_b) lines $port]}]
+                via via5 [trunk_x $side $net] $line_y
+                reach $net $side $line_y
+            }
+        }
+    }
+
     # topmetal2 lines over the middle bank join the two trunks of each net on both sides
     set y [expr {[dict get $bank(bank_z1) height] + 12.0}]
-    foreach net $column_nets {
-        if {$net in {in_p lp_p vcm}} { continue }
+    foreach net $joined {
         via via6 [trunk_x -1 $net] $y
         via via6 [trunk_x 1 $net] $y
         hwire m7 [trunk_x -1 $net] [trunk_x 1 $net] $y 2.0
         reach $net -1 $y
-        reach [mirrored $net] 1 $y
+        reach $net 1 $y
         set y [expr {$y + 4.0}]
     }
 
@@ -803,21 +916,30 @@ proc draw_core {name} {
         set x [trunk_x $side $net]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 3.0}]
         vwire m6 [expr {[tcl::mathfunc::min {*}$ys] - 1.0}] $high $x 2.0
-        if {$net in $core_ports && ($side < 0 || $net in {lp_n in_n})} { lappend labels [list $net $x [expr {$high - 1.0}] m6] }
+        if {$net in $section_ports($name) && ($side < 0 || $net in {lp_n in_n})} { lappend labels [list $net $x [expr {$high - 1.0}] m6] }
     }
     save $name
-    set core [dict create labels $labels]
+    set core($name) $labels
 }
 
-draw_core core_b
+set section_ports(core_b) {in_p in_n bp_p bp_n lp_p lp_n vbn vbp vcm vcmfb_bp vcmfb_lp en2 en1 en0 vdd vss}
+set section_ports(section_b_top) {in_p in_n bp_p bp_n vbn vbp vcm en2 en1 en0 vdd vss}
+draw_core core_b 0
+draw_core section_b_top 1
 
 # Check cells: a flat copy of a cell under the name of its schematic, with its ports
 # labelled, written as GDS
 
+# The bodies of its rhigh resistors go to NAME.rhigh, since the GDS alone cannot tell them
+# from rppd until finish_gds.py adds their nSD.
 proc write_check {cell name labels} {
     load $cell -quiet
     flatten $name
     load $name -quiet
+    save $name
+    set file [open $name.rhigh w]
+    foreach body [gather [read_mag $name] xpolyres] { puts $file $body }
+    close $file
     foreach label $labels {
         lassign $label net x y layer
         square $layer $x $y 0.3
@@ -844,6 +966,12 @@ foreach z {1 2} {
 set labels {}
 dict for {net y} [dict get $block(cascode_b) lines] { lappend labels [list $net 0.3 $y m5] }
 write_check cascode_b cascode_bias $labels
-write_check core_b biquad_b [dict get $core labels]
+set labels {}
+dict for {net y} [dict get $block(cmfb_b) lines] {
+    if {$net ni {avg cz}} { lappend labels [list $net [expr {[dict get $block(cmfb_b) x0] + 0.3}] $y m5] }
+}
+write_check cmfb_b cmfb $labels
+write_check core_b biquad_b $core(core_b)
+write_check section_b_top section_b $core(section_b_top)
 puts "section_b: done"
 quit -noprompt
