@@ -6,9 +6,10 @@ LEAF_NETLISTS := $(LEAF_CELLS:%=build/cells/%.spice)
 
 .PHONY: all cells schematics logic test typical bench signoff clean
 
-all: cells logic
+all: cells logic layout
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 # Some leaf schematics are still typed out from a device table, cells/NAME.py; the drawn ones have none.
 TABLE_CELLS := $(basename $(notdir $(wildcard cells/*.py)))

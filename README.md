@@ -58,9 +58,10 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 
 | folder | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics (typed out from the device tables in `cells/NAME.py` by `scripts/schematic.py`), and the SPICE levels above them |
+| cells/ | leaf cells as xschem schematics, drawn by hand except the replica array and the trim string, which `cells/replica.py` and `cells/trim_res.py` type out, and the SPICE levels above them |
 | rtl/ | band controller, its synthesis script and its self-checking testbench |
 | benches/ | one ngspice deck per row of the specification, block benches, and the scripts that turn their output into figures |
 | measure/ | measurement code (f0, gain, noise, compression, settling, loop gain), tested in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws section B, and its build steps |
 | doc/ | design review, design notes |
