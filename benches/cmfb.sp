@@ -54,7 +54,8 @@ ii4 0 fb4 dc 0 ac 0
 .include ../cells/section_b.spice
 .include ../cells/cccii_bank.spice
 
-
+* benches/cmfb_post.py --simulate runs the same injections from staged node sets, where every operating
+* point converges by Newton, in about a tenth of the time of the transients below.
 .control
 set num_threads=1
 * Newton and gmin stepping fail from the node sets (see the design notes), so every operating point is
