@@ -44,7 +44,7 @@ foreach r 1e-6 100e-6
   let tstop = $r + 25e-6
   let tfrom = tstop - 1e-6
   let t95 = 0.95*$r
-  tran 10n $&tstop uic
+  tran 100n $&tstop uic
   let itail = i(vmon)
   meas tran ifinal avg itail from=$&tfrom to=$&tstop
   if ifinal < 1e-6
