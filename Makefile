@@ -15,7 +15,7 @@ include layout/Makefile.inc
 TABLE_CELLS := $(basename $(notdir $(wildcard cells/*.py)))
 schematics: $(TABLE_CELLS:%=build/sch/%.sch)
 
-build/sch/%.sch: cells/%.py scripts/schematic.py
+build/sch/%.sch: cells/%.py scripts/xschem_sheet.py
 	@mkdir -p build/sch
 	python3 $< build/sch
 

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and hand calculation, and a second reading of
-the plan and the specification added two more cases. Each case below names the run that covers it and what
-that run gave. Runs named "slice bench" or "replica bench" are the block benches ``benches/slice.sp`` and
+the plan and the specification added two more cases. The first build was then measured at every corner,
+and the cases it showed are added below under their own names. Each case names the run that covers it and
+what that run gave. Runs named "slice bench" or "replica bench" are the block benches ``benches/slice.sp`` and
 ``benches/replica.sp``; every figure is a schematic simulation at tt unless another corner is named.
 
 .. list-table::
@@ -74,8 +75,65 @@ that run gave. Runs named "slice bench" or "replica bench" are the block benches
    * - Tied X nodes close a fast follower loop with little margin, and no row checks it (second reading, case 1)
      - can oscillate
      - A 0.5 pF cap_cmim from each tied X node to vss
-     - Not yet covered by its own stability bench; listed on the pending list
+     - The tied_x bench and row (last case below)
    * - The drawn section has no analog sign-off configuration (second reading, case 2)
      - DRC errors could ship
      - Section B's layout comes with signoff/section_b.toml of kind analog, DRC, LVS and a layout fault
-     - Not built yet; listed on the pending list
+     - Section B is drawn by ``layout/section_b.tcl`` and built in CI. signoff/section_b.toml checks DRC,
+       LVS and an AC row on the extracted section. Its layout fault is still to come
+   * - Z-port copies were not exact multiples of their diodes, 14 % of the Z bias off at slow_cold
+     - blocks every row at slow_cold
+     - Every copy is a finger multiple of its diode, same finger width and L, degeneration as unit rppd
+       resistors, low-voltage cascodes on the diodes as on the copies
+     - Slice bench (``signoff sim ... slice``): i_z/i_x 1.0009 at 14 MHz, Z-port phase -9.5 degrees at
+       tt, -9.0 at slow_cold, -10.6 at fast_hot (commit b97b24c)
+   * - The correction range and the error amplifier's gain left 160 mV of common-mode error
+     - blocks every row at slow_cold and fast_hot
+     - Integrating error amplifier into a high-impedance vcmfb (cmfb.sch); fixed source 20 % of the Z bias
+     - cm_error bench, 20 % imbalance swept both ways: 1.57, 0.81 and 9.3 mV at tt, slow_cold and
+       fast_hot. Over 5 mismatch samples at tt it fails (168 to 254 mV on two lp pairs), because the
+       pull-out side of the slices' range is used up; on the pending list
+   * - The cascode lines put the NMOS cascodes in triode, and the tails had 20 mV left at slow_cold
+     - blocks every row at the corners
+     - vcasn follows vcm through a unit tail and an rppd; the tail is two 2u/1u fingers with a 4u/0.13u
+       switch
+     - Headroom bench (project row, at least 50 mV): at tt the PMOS Z copy has -93.7 mV and the NMOS
+       cascode -90.9 mV at the +-52 mV swing; missed, on the pending list with each corner's figure
+   * - The replica in L gave 0.69 to 0.72 of a unit slice's gm and drifted 2.6 %
+     - blocks f0_trimmed
+     - Replica of 16 unit pairs on one common source, each drain with two slice mirror fingers per pair,
+       X port from 2 of the 32 fingers; the reference is two quarter-tail sinks on vbn
+     - Trim bench at tt: code 13, worst f0 error 2.74 % over -40, 27 and 85 C in all bands. The
+       proxy reads 52.6 to 49.2 uS of unit gm over codes 12 to 16
+   * - Start-up took 19.6 us on the slow ramp, and the kick could fire twice
+     - blocks startup
+     - The kick holds the amplifier's output stage off, is capped by a three-finger tail diode, and
+       releases through a latch on two sense fingers of the replica's drain 1
+     - Startup bench at tt: 6.87 us with the 1 us ramp. The 100 us ramp stops at 40.3 us (vdd 0.48 V)
+       with "timestep too small" on en2; on the pending list
+   * - Every operating point needed 66 s of source stepping
+     - costs CI time
+     - Node sets from the design's bias voltages, and a transient operating point of 80 us
+     - 52 s per channel operating point against 158 s before; Newton still fails (design notes)
+   * - CI signed off only three rows at tt
+     - regressions could pass CI
+     - Every row's bench in signoff/channel_filter.toml at every corner of its row
+     - The bench configuration for runs by hand is gone
+   * - The power and switching posts passed a stuck controller
+     - a stuck band could pass
+     - Both posts fail unless the enables reach the code of the band pins; settling counts to within 1 dB
+       of the new band's final amplitude
+     - Post-script tests in tests/
+   * - The loop's phase margin was computed outside the tested code
+     - a wrong margin could pass
+     - loop and cmfb benches write both injections and use ``measure.stability``, with gain margin
+     - Loop bench at tt: 100.7 to 101.1 degrees, gain margin 11.2 to 11.4 dB; cmfb bench: worst 62.2,
+       62.9 and 59.7 degrees at tt, slow_cold and fast_hot
+   * - Figures without a run behind them, and a stale netlist could be used
+     - wrong figures could ship
+     - Every figure names its run; netlisting fails when xschem writes no netlist
+     - scripts/netlist_cell.sh checks the fresh netlist
+   * - The tied X nodes and the replica's X port close follower loops with no bench
+     - can oscillate
+     - Loop gain by two injections at the pair gates, every band (benches/tied_x.sp)
+     - tied_x row of the project's own, at least 45 degrees, in CI
