@@ -100,16 +100,20 @@ def section(folder, lines):
 
 
 def figures(folder):
+    errors = []
     for band, centre in enumerate(CENTRE_HZ):
         sweep = wrdata.read(folder / f"section_b_band{band}.txt")
         low, high = response.band_edges(sweep["frequency"], sweep["gain"])
         f0 = math.sqrt(low * high)
         q = f0 / (high - low)
         print(f"f0_mhz = {f0 / 1e6:.4f}")
-        print(f"f0_error_pct = {response.f0_error_pct(f0, centre):.3f}")
+        errors.append(response.f0_error_pct(f0, centre))
+        print(f"f0_error_pct = {errors[-1]:.3f}")
         print(f"q = {q:.4f}")
         print(f"q_error_pct = {100.0 * (q / Q - 1.0):.3f}")
         print(f"gain_db = {response.gain_at(sweep['frequency'], sweep['gain'], f0):.3f}")
+    # one trim code serves every band, so only the spread between bands is left after trim
+    print(f"f0_spread_pct = {max(errors) - min(errors):.3f}")
 
 
 def main():

@@ -34,6 +34,10 @@ con bp_n 0 200f
 .nodeset v(bp_p)=0.6 v(bp_n)=0.6 v(in_p)=0.6 v(in_n)=0.6 v(xb.lp_p)=0.6 v(xb.lp_n)=0.6
 .nodeset v(xb.xcore.xfb)=0.6 v(xb.xcore.xin)=0.6 v(xb.xcore.vcasn)=0.653 v(xb.xcore.vcasp)=0.353
 
+* KLU solves the flat extracted section about twenty times faster than the default solver; there is
+* no .noise here, which KLU would break.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -20,3 +20,8 @@ build/layout/%.gds: build/layout/magic/done layout/finish_gds.py
 
 build/layout/section_b.spice: layout/schematic.py cells/section_b.spice cells/cccii_bank.spice build/cells/cccii.spice build/cells/cascode_bias.spice build/cells/cmfb.spice
 	python3 layout/schematic.py $@ $(filter-out layout/schematic.py,$^)
+
+# picture of the drawn section for the documentation, remade by hand
+.PHONY: layout-picture
+layout-picture: build/layout/section_b.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/section_b.gds doc/section_b.png 560 880

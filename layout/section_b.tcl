@@ -336,6 +336,20 @@ proc plan_block {rows ports least_width} {
     return [dict create width $width plans $plans trunks $trunks buses $buses packed $packed counts $counts]
 }
 
+# y of each track of a channel that starts at y, in the caller's track_y; returns the
+# channel's top
+proc channel_tracks {channel y} {
+    global track_pitch channel_margin
+    upvar packed packed counts counts track_y track_y
+    if {[dict exists $packed $channel]} {
+        dict for {net track} [dict get $packed $channel] {
+            dict set track_y $channel $net [expr {$y + $channel_margin + $track * $track_pitch}]
+        }
+    }
+    set count [expr {[dict exists $counts $channel] ? [dict get $counts $channel] : 1}]
+    return [expr {$y + [channel_height $count]}]
+}
+
 proc draw_block {name rows ports {least_width 0} {floor {}}} {
     global cell block ring_width track_pitch channel_margin port_band
     set planned [plan_block $rows $ports $least_width]
@@ -344,7 +358,8 @@ proc draw_block {name rows ports {least_width 0} {floor {}}} {
         if {![dict exists $counts $channel] || [dict get $counts $channel] < $count} { dict set counts $channel $count }
     }
 
-    # up: rows, rings, devices and stubs
+
+    # up: each row between its two channels, with its ring, devices and stubs
     load $name -quiet
     set y 0
     set track_y [dict create]
@@ -352,43 +367,32 @@ proc draw_block {name rows ports {least_width 0} {floor {}}} {
     foreach row $rows plan $plans {
         lassign $row kind fingers
         lassign $plan places pins ring_left ring_right
-        foreach side {0 1} {
-            set channel [expr {2 * $index + $side}]
-            if {$side} { set y [expr {$ring_top + 0.3}] }
-            set tracks [expr {[dict exists $packed $channel] ? [dict get $packed $channel] : {}}]
-            dict for {net track} $tracks {
-                dict set track_y $channel $net [expr {$y + $channel_margin + $track * $track_pitch}]
-            }
-            set count [expr {[dict exists $counts $channel] ? [dict get $counts $channel] : 1}]
-            set y [expr {$y + [channel_height $count]}]
-            if {$side} { break }
+        set below [expr {2 * $index}]
+        set above [expr {2 * $index + 1}]
+        set y [channel_tracks $below $y]
 
-            # the row itself between its two channels
-            set bottom 1e9
-            set top -1e9
-            foreach finger $fingers {
-                lassign [dict get $cell([lindex $finger 0]) outline] x1 y1 x2 y2
-                lassign [dict get $cell([lindex $finger 0]) active] ax1 ay1 ax2 ay2
-                set bottom [expr {min($bottom, $y1 - $ay1)}]
-                set top [expr {max($top, $y2 - $ay1)}]
-            }
-            set ring_bottom [expr {$y + 0.3}]
-            set base [expr {$ring_bottom + $ring_width + [clearance $kind] - $bottom}]
-            set ring_top [expr {$base + $top + [clearance $kind] + $ring_width}]
+        set bottom 1e9
+        set top -1e9
+        foreach finger $fingers {
+            lassign [dict get $cell([lindex $finger 0]) outline] x1 y1 x2 y2
+            lassign [dict get $cell([lindex $finger 0]) active] ax1 ay1 ax2 ay2
+            set bottom [expr {min($bottom, $y1 - $ay1)}]
+            set top [expr {max($top, $y2 - $ay1)}]
         }
-        if {$kind ne "h"} { ring $kind $ring_left $ring_bottom $ring_right $ring_top }
+        set ring_bottom [expr {$y + 0.3}]
+        set base [expr {$ring_bottom + $ring_width + [clearance $kind] - $bottom}]
+        set ring_top [expr {$base + $top + [clearance $kind] + $ring_width}]
+        set y [channel_tracks $above [expr {$ring_top + 0.3}]]
+
+        if {$kind ne "h"} {
+            ring $kind $ring_left $ring_bottom $ring_right $ring_top
+            set tie_x [expr {$ring_left + $ring_width / 2.0}]
+            set tie_y [expr {$ring_top - $ring_width / 2.0}]
+            via via1 $tie_x $tie_y
+            stub $tie_x $tie_y [dict get $track_y $above [rail $kind]]
+        }
         if {$kind eq "p"} {
             rect nwell [expr {$ring_left - 0.4}] [expr {$ring_bottom - 0.4}] [expr {$ring_right + 0.4}] [expr {$ring_top + 0.4}]
-        }
-        foreach pin $pins {
-            lassign $pin channel net x
-            set y_pin [dict get $track_y $channel $net]
-            if {$channel % 2 && $net eq [rail $kind] && abs($x - $ring_left - $ring_width / 2.0) < 0.01} {
-                # the ring's tie at its upper left corner
-                set tie_y [expr {$ring_top - $ring_width / 2.0}]
-                via via1 $x $tie_y
-                stub $x $tie_y $y_pin
-            }
         }
         foreach finger $fingers origin_x $places {
             lassign $finger device terminal_nets
@@ -400,9 +404,9 @@ proc draw_block {name rows ports {least_width 0} {floor {}}} {
                 lassign [dict get $cell($device) $terminal] px1 py1 px2 py2
                 set x [expr {$origin_x + ($px1 + $px2) / 2.0}]
                 if {[upward $terminal]} {
-                    stub $x [expr {$origin_y + $py2 - 0.1}] [dict get $track_y [expr {2 * $index + 1}] $net]
+                    stub $x [expr {$origin_y + $py2 - 0.1}] [dict get $track_y $above $net]
                 } else {
-                    stub $x [expr {$origin_y + $py1 + 0.1}] [dict get $track_y [expr {2 * $index}] $net]
+                    stub $x [expr {$origin_y + $py1 + 0.1}] [dict get $track_y $below $net]
                 }
             }
         }
@@ -438,7 +442,7 @@ proc draw_block {name rows ports {least_width 0} {floor {}}} {
 }
 
 # Metal5 lines across a block, one for each port, joined to the port's trunk; the level above
-# meets them with its own trunks. Returns {net y ...}.
+# meets them with its own trunks. block(NAME) gets the y of each line.
 proc port_lines {name ports pitch} {
     global block
     load $name -quiet
@@ -756,6 +760,38 @@ proc trunk_x {side net} {
 set tracks_below {vss lp_p lp_n xfb xin bp_p bp_n}
 set descending {-1 {bp_p xfb lp_p vss} 1 {bp_n xin lp_n}}
 
+# Below the core, in the caller's band: a topmetal1 stub rising from y to the track of net
+# (rise); a capacitor with its top at the band's bottom (capacitor); a bottom plate reaching
+# up on a metal5 tab at x, clear of the top plate, to rise from there (bottom_tab).
+proc rise {x y net} {
+    upvar pins pins track_y track_y
+    vwire m6 $y [expr {[dict get $track_y $net] + 1.0}] $x 2.0
+    via via6 $x [dict get $track_y $net]
+    dict lappend pins $net $x
+}
+proc capacitor {device x_centre} {
+    global cell
+    upvar band_bottom band_bottom
+    lassign [dict get $cell($device) outline] x1 y1 x2 y2
+    set centre_y [expr {$band_bottom - $y2}]
+    box [q $x_centre]um [q $centre_y]um [q $x_centre]um [q $centre_y]um
+    getcell $device child 0 0
+    return $centre_y
+}
+proc bottom_tab {x net} {
+    upvar pins pins track_y track_y band_bottom band_bottom
+    set tab_y [expr {$band_bottom + 2.0}]
+    vwire m5 [expr {$band_bottom - 0.5}] [expr {$tab_y + 0.31}] $x 0.8
+    via via5 $x $tab_y
+    rise $x $tab_y $net
+}
+
+# Where a trunk must reach: the caller's reach gets y for the trunk of net on a side
+proc reach {net side y} {
+    upvar reach reach
+    dict lappend reach "$net $side" $y
+}
+
 proc draw_core {name with_cmfb} {
     global block bank cell core_banks column_nets joined tracks_below descending core section_ports
     # devices first, since drawing one makes it the edit cell
@@ -766,10 +802,6 @@ proc draw_core {name with_cmfb} {
     set rlp [device r {*}[passive xrlp]]
     load $name -quiet
     set reach [dict create]
-    proc reach {net side y} {
-        upvar reach reach
-        dict lappend reach "$net $side" $y
-    }
 
     # banks
     set y 0
@@ -832,31 +864,6 @@ proc draw_core {name with_cmfb} {
             via via6 $x [dict get $track_y $net]
             reach $net $side [dict get $track_y $net]
         }
-    }
-
-    # A capacitor's top plate rises as a topmetal1 stub at top_x; its bottom plate reaches up
-    # on a metal5 tab at bottom_x, clear of the top plate, and rises from there.
-    proc rise {x y net} {
-        upvar pins pins track_y track_y
-        vwire m6 $y [expr {[dict get $track_y $net] + 1.0}] $x 2.0
-        via via6 $x [dict get $track_y $net]
-        dict lappend pins $net $x
-    }
-    proc capacitor {device x_centre} {
-        global cell
-        upvar band_bottom band_bottom
-        lassign [dict get $cell($device) outline] x1 y1 x2 y2
-        set centre_y [expr {$band_bottom - $y2}]
-        box [q $x_centre]um [q $centre_y]um [q $x_centre]um [q $centre_y]um
-        getcell $device child 0 0
-        return $centre_y
-    }
-    proc bottom_tab {x net} {
-        upvar pins pins track_y track_y band_bottom band_bottom
-        set tab_y [expr {$band_bottom + 2.0}]
-        vwire m5 [expr {$band_bottom - 0.5}] [expr {$tab_y + 0.31}] $x 0.8
-        via via5 $x $tab_y
-        rise $x $tab_y $net
     }
 
     capacitor $cbp 0
