@@ -2,12 +2,17 @@
 
 .param ramp=1u trim_code=16
 
-* supply ramp from zero; band 3 enables (110), the largest tail load
+* supply ramp from zero. The controller holds the enables at 000 in reset and loads band 3 (110), the
+* largest tail load, 0.5 us after the ramp, as a 20 MHz clock would after rst_n rises.
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vss vss 0 0
-ren2 vdd en2 1k
-ren1 vdd en1 1k
+ven en_drv 0 pwl(0 0 {ramp+0.5u} 0 {ramp+0.501u} {vdd})
+ren2 en_drv en2 1k
+ren1 en_drv en1 1k
 ren0 en0 0 1k
+cen2 en2 0 20f
+cen1 en1 0 20f
+cen0 en0 0 20f
 vt4 t4 0 pwl(0 0 {ramp} {vdd*floor(trim_code/16)})
 vt3 t3 0 pwl(0 0 {ramp} {vdd*(floor(trim_code/8)-2*floor(trim_code/16))})
 vt2 t2 0 pwl(0 0 {ramp} {vdd*(floor(trim_code/4)-2*floor(trim_code/8))})
