@@ -92,10 +92,76 @@ The loop then started at every corner and settled at vcm 0.601, 0.633 and 0.574 
 again at tt with the redrawn common-mode feedback. The results by corner are in the README, from the
 sign-off run.
 
-The start-up misses its limit on one ramp
+The start-up bench stops on the slow ramp
 -----------------------------------------
 
-The startup bench gives 0.73 us with the 1 us supply ramp and 19.6 us with the 100 us ramp at tt, against
-10 us (``make bench BENCH=startup``). With the slow ramp the replica tail reaches 1 % of its final current
-only 14.6 us after the supply has finished rising, so the loop settles slowly from a state close to its
-final one. The cause is not isolated yet.
+With the 1 us supply ramp the loop settles in 6.84 us at tt and 9.68 us at slow_cold (bench runs on
+681ac26, enables loaded 0.5 us after the ramp as the controller in reset does). With the 100 us ramp
+every run stops with "timestep too small" at a supply near 0.5 V: 40.3 us at tt and 55.0 us at
+slow_cold, always reported on en2. We tried reltol 1e-3, the trapezoidal method, gmin 1e-10, 20 fF on
+the enable pins and holding the enables low through the ramp, and the run stopped at the same time in
+each case. The cause is not found, so the startup row stays open.
+
+The slow_cold operating points stop
+-----------------------------------
+
+In the CI run on 8922b9f, every bench that takes its operating point as a transient stopped at
+slow_cold with "timestep too small" (ac, noise, compression and loop), while tt and fast_hot ran. The
+benches that start from a supply ramp (the start-up bench with the 1 us ramp, and the staged common-mode
+benches) run at slow_cold, so the circuit itself settles there. The failing step is the transient from
+the node sets, not found yet, and these rows have no slow_cold figure.
+
+The trim cannot reach slow_cold and fast_hot
+--------------------------------------------
+
+In the CI run the trim search ended on code 0 at slow_cold with a predicted worst error of 4.88 %, and
+chose code 29 at fast_hot, which left 3.29 % at -40 C. The untrimmed f0 is 21 to 26 % high at fast_hot
+(ac bench of the same run, code 16), so the spread of the servoed gm over the corners is far
+wider than the plan's factor of 0.815 to 1.256. The replica servos its chord at a different current
+density from the slices, and the tap table was centred on tt. The five mismatch samples at tt reach
+4.3 to 11.7 %; sample 2 predicts 10 % before it measures, so one band moves away from the others, which
+points at the slices' own mismatch more than at the replica.
+
+Drawn section B
+---------------
+
+The extracted section B carries 575 to 690 fF on each band-pass node and 15 to 17 fF on each inner node
+of a unit slice, against the 30 fF and 1 fF estimated in the schematic. Its Q rises to 3.25 to 6.39 at tt
+(section_b run on cd000cb), with f0 9 to 12 % low. Lead resistors of 12 to 13 um restore Q in a tt run
+of the extracted netlist, and the MIM values should shrink by the drawn parasitics. Until then the
+channel's rows simulate the schematic of section B.
+
+CPU time per bench
+------------------
+
+User time of one run of each bench, from ``signoff sim`` on the commits named above, with other jobs on
+the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU per corner
+   * - function (tt)
+     - 852 s
+   * - trim
+     - 792 s at tt
+   * - loop
+     - 402 s at tt
+   * - noise
+     - 353 s at tt
+   * - ac
+     - 214 s at tt
+   * - headroom
+     - 110 s at tt
+   * - cmfb (staged)
+     - 94 to 104 s
+   * - startup
+     - 84 to 118 s
+   * - cm_error (staged)
+     - 60 to 73 s
+   * - slice
+     - about 1 s
+
+The compression and switching benches ran over 20 CPU minutes per corner in the CI run, with eight jobs
+sharing the cores.

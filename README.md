@@ -21,24 +21,40 @@ clk, rst_n   (synchroniser, two-sample agreement, registered enables)
 ## Results
 
 The filter works as a whole at typical: from power-up, with the controller stepping through the bands, it
-meets the gain row in every band. It does not work yet at slow_cold, so most rows stay open. All figures
-are schematic simulations in ngspice (no layout is drawn yet), run with `make bench BENCH=name CORNER=tt`
-on the circuit of commit 23fb0ac; none comes from the model, which is not built. CI signs off only the
-rows in the table marked "CI"; every other row, with its reason and best figure, is in `signoff/pending`.
+meets the gain row in every band. At fast_hot it runs but misses the gain row by up to 0.72 dB, and at
+slow_cold every operating point found by a transient stops with "timestep too small", so most rows have no
+slow_cold figure yet. Every figure below is a schematic simulation in ngspice unless it names the drawn
+section; none comes from the model, which is not built. Each names its run: "CI run" is
+`.ci/run` on a clean clone of commit 8922b9f (circuit as now, benches before the start-up bench's last
+change), and "bench run" is `make bench BENCH=name CORNER=corner` on the commit named. Every row not met,
+with its figure, is in `signoff/pending`.
 
-![AC response at tt](doc/response_tt.png)
+![AC response at tt, CI run](doc/response_tt.png)
 
-| row | limit | tt result | source |
-|---|---|---|---|
-| function_typical (gain at nominal f0, whole circuit from power-up) | -1 to +1 dB | -0.62 to +0.09 dB, met | schematic, CI |
-| power (12 MHz band, tt) | below 2.5 mW | 2.12 mW, met | schematic, CI |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs in 396 cases, met | Icarus, RTL and gate netlist, CI |
-| gain (at measured f0) | -1 to +1 dB | -0.62 to +0.08 dB at tt; -47 to -39 dB at slow_cold, missed | schematic |
-| noise (input-referred, -3 dB band) | below 150 uVrms | 106 to 111 uVrms at tt; other corners not run | schematic |
-| startup (1 us and 100 us ramps) | below 10 us | 0.73 us and 19.6 us, missed | schematic |
-| f0_trimmed | within 3 % | code 13 at tt; -51.6 % at slow_cold after trim, missed | schematic |
-| compression, band_switch, bias_loop_margin, cmfb_margin | see the specification | benches written, not run to the end at every corner | schematic |
-| model_f0, function_corners, flow rows | see the specification | not built | |
+The plot is made by `scripts/plot_response.py` from the ac bench folder of the CI run at tt.
+
+![Section B as drawn](doc/section_b.png)
+
+| row | limit | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|
+| function_typical | -1 to +1 dB | 0.685 to 0.935 dB | | | bench run, ee8cf76 tree with the common-mode redesign |
+| gain | -1 to +1 dB | 0.691 to 0.899 dB | no operating point | 1.075 to 1.717 dB | CI run |
+| gain_mismatch (10 samples, tt) | -1 to +1 dB | -0.002 to 2.275 dB | | | CI run |
+| f0_trimmed | within 3 % | code 13, 2.739 % | code 0, search at the end of the range | code 29, 3.292 % | CI run |
+| f0_trimmed_mismatch (5 samples, tt) | within 3 % | 4.29 to 11.69 % | | | CI run |
+| noise | below 150 uVrms | 102.96 to 105.84 | no operating point | 114.58 to 117.92 | CI run |
+| bias_loop_margin | at least 50 degrees | 100.7 to 101.1 | no operating point | | CI run |
+| cmfb_margin | at least 45 degrees | 62.2 | 62.9 | 59.7 | bench run, 546c601 |
+| startup, 1 us ramp | below 10 us | 6.84 us | 9.68 us | | bench run, 681ac26 |
+| startup, 100 us ramp | below 10 us | stops at 40.3 us | stops at 55.0 us | | bench run, 681ac26 |
+| cm_error (project row) | at most 20 mV | 1.57 mV | 0.81 mV | 9.3 mV | bench run, 546c601 |
+| headroom (project row) | at least 50 mV | -93.7 mV | | | bench run, ee8cf76 |
+| slice_current_ratio (project row) | 0.99 to 1.01 | 1.0009 | 1.0008 | 1.0011 | bench run, 681ac26 |
+| lu_b, wide_metal_spacing (project rows, drawn section B) | 0 | 0 and 0 | | | rule check, c6dfbcd |
+| section_b_q (drawn section B alone) | see signoff/section_b.toml | 3.25 to 6.39 | 3.24 to 5.21 | 3.19 to 9.62 | extracted, cd000cb |
+| logic_bench, logic_reset | 0 | 0 failures in 396 cases | | | Icarus, RTL and gate netlist |
+| compression, band_switch, power, tied_x_margin | see the specification | in CI; figures in the sign-off report | | | |
+| model_f0, function_corners, flow rows | see the specification | not built | | | |
 
 ## Running it
 
