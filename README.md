@@ -53,7 +53,10 @@ The plot is made by `scripts/plot_response.py` from the ac bench folder of the C
 | lu_b, wide_metal_spacing (project rows, drawn section B) | 0 | 0 and 0 | | | rule check, c6dfbcd |
 | section_b_q (drawn section B alone) | see signoff/section_b.toml | 3.25 to 6.39 | 3.24 to 5.21 | 3.19 to 9.62 | extracted, cd000cb |
 | logic_bench, logic_reset | 0 | 0 failures in 396 cases | | | Icarus, RTL and gate netlist |
-| compression, band_switch, power, tied_x_margin | see the specification | in CI; figures in the sign-off report | | | |
+| band_switch | below 2 us | 0.354 to 0.595 us | 30-minute limit reached | 0.396 to 0.736 us | CI run |
+| bias_loop_margin at fast_hot | at least 50 degrees | | | 99.2 to 99.7 | CI run |
+| compression | at least 30 mV | 30-minute limit reached | no operating point | 30-minute limit reached | CI run |
+| power, tied_x_margin | see the specification | in CI, not ended when this table was written | | | |
 | model_f0, function_corners, flow rows | see the specification | not built | | | |
 
 ## Running it
