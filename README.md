@@ -56,7 +56,8 @@ The plot is made by `scripts/plot_response.py` from the ac bench folder of the C
 | band_switch | below 2 us | 0.354 to 0.595 us | 30-minute limit reached | 0.396 to 0.736 us | CI run |
 | bias_loop_margin at fast_hot | at least 50 degrees | | | 99.2 to 99.7 | CI run |
 | compression | at least 30 mV | 30-minute limit reached | no operating point | 30-minute limit reached | CI run |
-| power, tied_x_margin | see the specification | in CI, not ended when this table was written | | | |
+| power (12 MHz band) | below 2.5 mW | 2.184 mW | | | bench run, 2a22909 |
+| tied_x_margin (project row) | at least 45 degrees | 30-minute limit reached | 30-minute limit reached | 30-minute limit reached | bench run, 2a22909 |
 | model_f0, function_corners, flow rows | see the specification | not built | | | |
 
 ## Running it
