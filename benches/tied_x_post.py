@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure import stability, wrdata
+from cmfb_post import logical_lines  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "tied_x.sp"
@@ -33,16 +34,6 @@ BIAS_LOOP_LIMIT_HZ = 3e6
 
 class NetlistError(Exception):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
 
 
 def split_instance(line):

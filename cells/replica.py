@@ -177,12 +177,7 @@ for index, (net, kind) in enumerate([("y", "ipin"), ("x", "iopin"), ("vbn", "ipi
 
 # estimated wire loads, 1 fF on every inner net
 nets = ["d1", "d2", "src", "n2"] + inner
-sheet.text("Estimated wire loads, 1 fF on every inner net", 0, 420, 0.2)
-for index, net in enumerate(nets):
-    wx, wy = 40 * (index % 60), 480 + 120 * (index // 60)
-    sheet.lines.append(f"C {{capa.sym}} {wx} {wy} 0 0 {{name=CW{index} value=1f}}")
-    sheet.label((wx, wy - 30), net)
-    sheet.label((wx, wy + 30), "vss")
+sheet.wire_loads(nets, 480, 60)
 
 folder = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).resolve().parent
 (folder / "replica.sch").write_text("\n".join(sheet.lines) + "\n")

@@ -106,12 +106,7 @@ for index, (net, kind) in enumerate([("top", "iopin"), ("tap", "opin"), ("bot", 
     sheet.label((-300, -800 + 40 * index), net, kind)
 
 inner = ["b1"] + [f"t{code}" for code in range(31)] + inner
-sheet.text("Estimated wire loads, 1 fF on every inner net", 0, 2700, 0.2)
-for index, net in enumerate(inner):
-    wx, wy = 40 * (index % 40), 2760 + 120 * (index // 40)
-    sheet.lines.append(f"C {{capa.sym}} {wx} {wy} 0 0 {{name=CW{index} value=1f}}")
-    sheet.label((wx, wy - 30), net)
-    sheet.label((wx, wy + 30), "vss")
+sheet.wire_loads(inner, 2760, 40)
 
 folder = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).resolve().parent
 (folder / "trim_res.sch").write_text("\n".join(sheet.lines) + "\n")

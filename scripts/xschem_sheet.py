@@ -52,3 +52,12 @@ class Sheet:
 
     def text(self, text, x, y, size=0.18):
         self.lines.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def wire_loads(self, nets, y, per_row):
+        """1 fF of estimated wire load from each net to vss, in rows below the circuit."""
+        self.text("Estimated wire loads, 1 fF on every inner net", 0, y - 60, 0.2)
+        for index, net in enumerate(nets):
+            wx, wy = 40 * (index % per_row), y + 120 * (index // per_row)
+            self.lines.append(f"C {{capa.sym}} {wx} {wy} 0 0 {{name=CW{index} value=1f}}")
+            self.label((wx, wy - 30), net)
+            self.label((wx, wy + 30), "vss")
