@@ -60,26 +60,16 @@ iirep 0 grep dc 0 ac 0
 
 .control
 set num_threads=1
-* Newton and gmin stepping fail from the node sets (see the design notes), so every operating point is
-* a transient of 80 us (optran), which covers the 13 us input coupling and the common-mode loops.
+* Newton and gmin stepping fail from the node sets (see the design notes), so each band's operating point
+* is a transient of 80 us (optran), taken once and written out. benches/tied_x_post.py then runs the ten
+* injections of the band from node sets on every node of it, where Newton converges in a few iterations.
 * reset restores the default, so optran follows every reset.
-set wr_singlescale
-set wr_vecnames
-
 foreach b 0 1 2 3
   alterparam band = $b
   reset
   optran 0 0 0 100n 80u 0
-  foreach k afb ain bfb bin rep
-    alter vp{$k} acmag = 1
-    ac dec 40 1e4 1e10
-    wrdata tied_x_{$b}_{$k}_series.txt v(g{$k}) i(vp{$k})
-    alter vp{$k} acmag = 0
-    alter ii{$k} acmag = 1
-    ac dec 40 1e4 1e10
-    wrdata tied_x_{$b}_{$k}_shunt.txt v(g{$k}) i(vp{$k})
-    alter ii{$k} acmag = 0
-  end
+  op
+  wrnodev tied_x_op{$b}.ic
 end
 .endc
 

@@ -2,23 +2,29 @@
 
 Runs as a command bench. ngspice cannot split a net inside a subcircuit, so this script writes clones of the
 subcircuits on the way down to each opened net, with the gates on that net moved to a port of their own.
+The deck finds each band's operating point once, and the injections of that band start from every node of it.
 """
 
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure import stability, wrdata
-from cmfb_post import logical_lines  # noqa: E402
+from cmfb_post import logical_lines, node_voltages, simulate, with_band, write_deck  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "tied_x.sp"
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+BANDS = range(4)
+SWEEP = "ac dec 40 1e4 1e10"
+
+# Any of these in an injection run's log means that Newton missed the written operating point and ngspice
+# went on to find one of its own.
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 
 # printed in this order in every band
 LOOPS = {"afb": "section A feedback pair X", "ain": "section A input pair X",
@@ -182,8 +188,8 @@ class Netlist:
             for name, clone in self.clones.items())
 
 
-def opened_deck(deck_text, netlist):
-    """The deck with its *@open lines done, its includes made absolute and the corner's header and cells."""
+def opened_circuit(deck_text, netlist):
+    """The deck after its title, with its *@open lines done, its includes made absolute and the clones added."""
     top = logical_lines(deck_text)
     opens = {}
     for line in top:
@@ -215,8 +221,53 @@ def opened_deck(deck_text, netlist):
         raise NetlistError(f"no top-level instance {', '.join(opens)}")
 
     end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
-    return "\n".join([top[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-                      *body[:end], "", netlist.clone_text(), "", ".end", ""])
+    return [*body[:end], "", netlist.clone_text()]
+
+
+def without_control(lines):
+    """The circuit lines without the control section and the deck's own node sets."""
+    result = []
+    in_control = False
+    for line in lines:
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".control":
+            in_control = True
+        elif keyword == ".endc":
+            in_control = False
+        elif not in_control and keyword != ".nodeset":
+            result.append(line)
+    return result
+
+
+def held_nodes(lines):
+    """Nodes that a voltage source holds against ground; KLU refuses a node set on a node that nothing else touches."""
+    held = set()
+    for line in lines:
+        words = line.split()
+        if len(words) > 2 and words[0][0].lower() == "v" and "0" in words[1:3]:
+            held.update(f"v({node.lower()})" for node in words[1:3] if node != "0")
+    return held
+
+
+def run_injections(folder, circuit):
+    lines = without_control(circuit)
+    held = held_nodes(lines)
+    for band in BANDS:
+        voltages = node_voltages(folder / f"tied_x_op{band}.ic")
+        nodesets = [f".nodeset {node}={value}" for node, value in voltages.items() if node not in held]
+        control = []
+        for loop in LOOPS:
+            control += [f"alter vp{loop} acmag = 1", SWEEP,
+                        f"wrdata tied_x_{band}_{loop}_series.txt v(g{loop}) i(vp{loop})", f"alter vp{loop} acmag = 0",
+                        f"alter ii{loop} acmag = 1", SWEEP,
+                        f"wrdata tied_x_{band}_{loop}_shunt.txt v(g{loop}) i(vp{loop})", f"alter ii{loop} acmag = 0"]
+        path = write_deck(folder, f"tied_x_band{band}", f"tied X follower loops, band {band}",
+                          with_band(lines, band) + nodesets, control)
+        simulate(folder, path)
+        fallback = [line for line in path.with_suffix(".log").read_text().splitlines() if FALLBACK.search(line)]
+        if fallback:
+            raise SystemExit(f"tied_x: band {band}: the injections did not start from the written operating point "
+                             f"({fallback[0].strip()}); see {path.stem}.log")
 
 
 def loop_gains(folder, band, loop):
@@ -249,18 +300,16 @@ def margins(folder):
 
 
 def main(folder):
-    hierarchy = [(DECK.parent / line.split()[1]).resolve().read_text() for line in DECK.read_text().splitlines()
+    text = DECK.read_text()
+    hierarchy = [(DECK.parent / line.split()[1]).resolve().read_text() for line in text.splitlines()
                  if line.lower().startswith(".include")]
     netlist = Netlist([pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), *hierarchy])
+    circuit = opened_circuit(text, netlist)
     deck = folder / "tied_x_opened.sp"
-    deck.write_text(opened_deck(DECK.read_text(), netlist))
-
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "tied_x_opened.log").write_text(run.stdout + run.stderr)
-    failed = [line for line in (run.stdout + run.stderr).splitlines() if line.strip().lower().startswith("error")]
-    if run.returncode != 0 or failed:
-        raise SystemExit(f"tied_x: ngspice failed ({failed[0] if failed else f'exit {run.returncode}'}); "
-                         "see tied_x_opened.log")
+    deck.write_text("\n".join([text.splitlines()[0], f".include {os.environ['SIGNOFF_HEADER']}",
+                               f".include {os.environ['SIGNOFF_NETLIST']}", *circuit, "", ".end", ""]))
+    simulate(folder, deck)
+    run_injections(folder, circuit)
     margins(folder)
 
 
