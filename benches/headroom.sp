@@ -33,9 +33,9 @@ xi y x zp vbn vbp vcasn vcasp vcmfb vdd vdd 0 vdd vss cccii_bank zratio=5
 * The peak swing for a 30 mV input is 52 mV per side on the low-pass nodes, the largest of any node.
 .control
 set num_threads=1
-* Newton and gmin stepping fail from the node sets (see the design notes), so every operating point is
-* a transient of 80 us (optran), which covers the 13 us input coupling and the common-mode loops.
-* reset restores the default, so optran follows every reset.
+* In sign-off this deck runs through benches/staging.py, which finds the operating point in stages and
+* drops the optran lines. Run on its own, every operating point is a transient of 80 us (optran), which
+* covers the 13 us input coupling and the common-mode loops, and reset restores the default.
 foreach s 0 0.052 -0.052
   alterparam swing = $s
   reset

@@ -13,9 +13,9 @@ vsig sig 0 dc 0 ac 1
 
 .control
 set num_threads=1
-* Newton and gmin stepping fail from the node sets (see the design notes), so every operating point is
-* a transient of 80 us (optran), which covers the 13 us input coupling and the common-mode loops.
-* reset restores the default, so optran follows every reset.
+* In sign-off this deck runs through benches/staging.py, which finds the operating point in stages and
+* drops the optran lines. Run on its own, every operating point is a transient of 80 us (optran), which
+* covers the 13 us input coupling and the common-mode loops, and reset restores the default.
 set wr_singlescale
 set wr_vecnames
 

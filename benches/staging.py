@@ -1,0 +1,272 @@
+"""Run a channel deck from an operating point found in stages, in place of its transient operating point.
+
+usage: python3 benches/staging.py DECK [--bands 0,1,2,3] [--post SCRIPT]
+
+Newton fails on the whole channel from a handful of node sets, and the 80 us transient operating point stops
+at slow_cold, so the operating point is found in three steps, in the run folder ($SIGNOFF_DIR):
+
+1. the bias loop alone starts up from a 1 us supply ramp with 20 pF on its tail line (stage_bias);
+2. the rest of the deck runs an op with vbn, vbp and vcm held at the loop's voltages (stage_held);
+3. the deck itself runs from the union of both as node sets, one band at a time, where Newton converges.
+
+The deck keeps its own control section. A `foreach b` loop over the bands is unrolled into one run per band,
+and its optran lines are dropped, because the node sets now place the operating point.
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BIAS_LINES = ("vbn", "vbp", "vcm")
+
+# elements that the bias-loop stage keeps besides the loop: supplies, trim drivers and the tail probe
+KEEP = re.compile(r"(vdd|vss|vt\d|rt\d|vprobe|iprobe)$", re.I)
+
+
+class StageError(SystemExit):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def split_deck(path, titled=True):
+    """Circuit lines (absolute includes, no title or .end) and the control lines of a deck."""
+    circuit, control = [], []
+    in_control = False
+    for line in logical_lines(path.read_text())[1 if titled else 0:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".control":
+            in_control = True
+        elif keyword == ".endc":
+            in_control = False
+        elif in_control:
+            control.append(line)
+        elif keyword == ".end":
+            continue
+        elif keyword == ".include":
+            target = (path.parent / words[1]).resolve()
+            # the benches' own drive files are part of the deck; cell files are definitions
+            if target.is_relative_to(ROOT / "benches"):
+                circuit += split_deck(target, titled=False)[0]
+            else:
+                circuit.append(f".include {target}")
+        else:
+            circuit.append(line)
+    return circuit, control
+
+
+def element(line):
+    words = line.split()
+    return words[0].lower() if words and not words[0].startswith(("*", ".")) else None
+
+
+def write_deck(folder, name, title, lines, control, klu=True):
+    """A deck on the run's header and netlist; KLU for the stages, the default solver where noise runs."""
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join([f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}",
+                               f".include {os.environ['SIGNOFF_NETLIST']}", *lines, "", ".option klu" if klu else "",
+                               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                               *control, ".endc", ".end", ""]))
+    return path
+
+
+def simulate(folder, path):
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    path.with_suffix(".log").write_text(output)
+    failed = [line for line in output.splitlines() if line.strip().lower().startswith("error")]
+    if run.returncode != 0 or failed:
+        raise StageError(f"{path.stem}: ngspice failed ({failed[0] if failed else f'exit {run.returncode}'}); "
+                         f"see {path.stem}.log")
+    return output
+
+
+def node_voltages(path):
+    """Voltages from a wrnodev file; an operating point that did not converge fails."""
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
+    except OSError as error:
+        raise StageError(f"no operating point written: {error}") from None
+    if not lines or any("nan" in line.lower() for line in lines):
+        raise StageError(f"{path.name}: the operating point did not converge")
+    return {line[4:].split("=")[0].strip().lower(): line.split("=")[1].strip() for line in lines}
+
+
+def with_band(lines, band):
+    result = [re.sub(r"(?i)^(\.param\b.*\bband\s*=\s*)\d+", rf"\g<1>{band}", line) for line in lines]
+    if result == lines and band != 0:
+        raise StageError("the deck has no .param band to set")
+    return result
+
+
+def bias_place(lines):
+    """Where the deck's bias loop sits: its instance line, and the prefix of the loop's nets in the deck."""
+    for line in lines:
+        if element(line) == "xbias":
+            return line, ""
+    for line in lines:
+        words = line.split()
+        if element(line) and words[-1].lower() == "channel":
+            return None, words[0].lower() + "."
+    raise StageError("the deck has neither a bias loop nor a channel instance")
+
+
+def channel_held(lines, folder, held):
+    """The deck's lines with the channel's bias loop replaced by held sources, in a copy of the channel."""
+    source = ROOT / "cells" / "channel.spice"
+    text = source.read_text()
+    if not re.search(r"(?im)^xbias .*bias_loop\s*$", text):
+        raise StageError("cells/channel.spice has no bias loop instance to hold")
+    copy = folder / "stage_channel.spice"
+    copy.write_text(re.sub(r"(?im)^xbias .*bias_loop\s*$", "\n".join(held), text))
+    result = [f".include {copy}" if line.lower().startswith(".include") and line.endswith(str(source)) else line
+              for line in lines]
+    if result == lines:
+        raise StageError("the deck does not include cells/channel.spice")
+    return result
+
+
+def stage_nodesets(folder, lines, bands):
+    """Node sets of the whole deck for every band."""
+    own_nodesets = [line for line in lines if line.lower().startswith(".nodeset")]
+    lines = [line for line in lines if not line.lower().startswith(".nodeset")]
+    instance, prefix = bias_place(lines)
+
+    # 1. the bias loop alone, started up as on its own bench
+    bias = [".param trim_code=16"] if not any(re.search(r"(?i)\btrim_code\s*=", line) for line in lines) else []
+    for line in lines:
+        name = element(line)
+        if name == "vdd":
+            words = line.split()
+            bias += [" ".join(words[:3] + [f"pwl(0 0 1u {words[3]})"])]
+        elif name is None and not line.lower().startswith(".save") or (name and KEEP.match(name)):
+            bias.append(line)
+    if instance is None:
+        bias.append("xbias vbn vbp vcm t4 t3 t2 t1 t0 vdd vss bias_loop")
+    else:
+        bias.append(instance)
+    bias.append("cstage_vbn vbn 0 20p")
+    path = write_deck(folder, "stage_bias", "bias loop alone from its start-up", bias,
+                      ["tran 20n 20u uic", "wrnodev stage_bias.ic"])
+    simulate(folder, path)
+    loop = node_voltages(folder / "stage_bias.ic")
+
+    # the loop must have reached the design's bias voltages, within 150 mV
+    for net in BIAS_LINES:
+        expected = [float(value) for line in own_nodesets
+                    for value in re.findall(rf"(?i)\bv\({re.escape(prefix + net)}\)\s*=\s*([\d.]+)", line)]
+        if not expected:
+            raise StageError(f"the deck sets no node set on {prefix}{net}")
+        if abs(float(loop[f"v({net})"]) - expected[0]) > 0.15:
+            raise StageError(f"the bias loop alone reached {net} = {float(loop[f'v({net})']):.3f} V after its "
+                             f"start-up, against {expected[0]} V in the deck's node sets")
+
+    # 2. the rest with the bias lines held
+    if instance is None:
+        held = [f"vstage_{net} {net} vss {loop[f'v({net})']}" for net in BIAS_LINES]
+        rest = channel_held(lines, folder, held)
+    else:
+        held = [f"vstage_{net} {net} 0 {loop[f'v({net})']}" for net in BIAS_LINES]
+        rest = [line for line in lines if element(line) != "xbias"] + held
+        # KLU refuses a node set on a net that only the removed loop touched
+        gone = {net.lower() for net in instance.split()[1:-1]} - {*BIAS_LINES, "vdd", "vss"}
+        own_nodesets = [kept for kept in (" ".join(setting for setting in line.split()[1:]
+                                                   if not re.match(r"(?i)v\((xbias\.|(%s)\))" % "|".join(map(re.escape, gone)),
+                                                                   setting))
+                                          for line in own_nodesets) if kept]
+        own_nodesets = [f".nodeset {line}" for line in own_nodesets]
+    control = []
+    for band in bands:
+        control += [f"alterparam band = {band}", "reset", "op", f"wrnodev stage_band{band}.ic"]
+    path = write_deck(folder, "stage_held", "the deck with its bias lines held", rest + own_nodesets, control)
+    simulate(folder, path)
+
+    # A node that a source holds against ground needs no node set, and KLU refuses one on a node that
+    # nothing else touches.
+    held_nodes = {f"v({node.lower()})" for line in lines if (element(line) or "").startswith("v")
+                  for node in line.split()[1:3] if "0" in line.split()[1:3] and node != "0"}
+    bias_nodes = {f"v({prefix}{net})" for net in BIAS_LINES}
+    loop_nodes = {}
+    for node, value in loop.items():
+        name = node[2:-1]
+        if name in ("vdd", "vss") or re.fullmatch(r"t\d", name) or name.startswith("stage"):
+            continue
+        if name in BIAS_LINES or name.startswith("xbias."):
+            loop_nodes[f"v({prefix}{name})"] = value
+    nodesets = {}
+    for band in bands:
+        voltages = dict(loop_nodes)
+        voltages.update((node, value) for node, value in node_voltages(folder / f"stage_band{band}.ic").items()
+                        if node not in bias_nodes and "vstage" not in node)
+        nodesets[band] = [f".nodeset {node}={value}" for node, value in voltages.items() if node not in held_nodes]
+    return lines, nodesets
+
+
+def unrolled(control, band):
+    """The deck's control lines for one band: its foreach over the bands opened, its optran lines dropped."""
+    result, depth, band_loop = [f"set b = {band}"], 0, None
+    for line in control:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == "optran" or keyword == "set" and words[1:2] == ["num_threads=1"]:
+            continue
+        if keyword in ("foreach", "while", "repeat", "dowhile", "if"):
+            depth += 1
+            if keyword == "foreach" and words[1] == "b":
+                band_loop = depth
+                continue
+        elif keyword == "end":
+            if depth == band_loop:
+                band_loop = None
+                depth -= 1
+                continue
+            depth -= 1
+        result.append(line)
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck", type=pathlib.Path)
+    parser.add_argument("--bands", default=None, help="bands to run, default those of the deck's foreach b")
+    parser.add_argument("--post", type=pathlib.Path, help="the deck's post script, run in the same folder")
+    args = parser.parse_args()
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    deck = (ROOT / args.deck).resolve() if not args.deck.is_absolute() else args.deck
+    lines, control = split_deck(deck)
+
+    loops = [line.split()[2:] for line in control if line.split()[:2] == ["foreach", "b"]]
+    if args.bands:
+        bands = [int(band) for band in args.bands.split(",")]
+    elif loops:
+        bands = [int(band) for band in loops[0]]
+    else:
+        values = [re.search(r"(?i)\bband\s*=\s*(\d+)", line) for line in lines if line.lower().startswith(".param")]
+        bands = [int(next(value for value in values if value).group(1))] if any(values) else [0]
+
+    lines, nodesets = stage_nodesets(folder, lines, bands)
+    logs = []
+    for band in bands:
+        path = write_deck(folder, f"{deck.stem}_band{band}", f"{deck.stem}, band {band}",
+                          with_band(lines, band) + nodesets[band], unrolled(control, band), klu=False)
+        logs.append(simulate(folder, path))
+    (folder / "run.log").write_text("".join(logs))
+    if args.post:
+        subprocess.run([sys.executable, str(ROOT / args.post)], check=True)
+
+
+if __name__ == "__main__":
+    main()
