@@ -188,9 +188,10 @@ def stage_nodesets(folder, lines, bands):
                                                                    setting))
                                           for line in own_nodesets) if kept]
         own_nodesets = [f".nodeset {line}" for line in own_nodesets]
+    has_band = any(re.match(r"(?i)\.param\b.*\bband\s*=", line) for line in lines)
     control = []
     for band in bands:
-        control += [f"alterparam band = {band}", "reset", "op", f"wrnodev stage_band{band}.ic"]
+        control += ([f"alterparam band = {band}", "reset"] if has_band else []) + ["op", f"wrnodev stage_band{band}.ic"]
     path = write_deck(folder, "stage_held", "the deck with its bias lines held", rest + own_nodesets, control)
     simulate(folder, path)
 
