@@ -19,7 +19,7 @@ NOMINAL_HZ = (4e6, 6e6, 8e6, 12e6)
 TEMPERATURES = (-40, 27, 85)
 CALIBRATION_CODE = 16
 CODES = range(32)
-STEP = 1.019     # string ratio per code, from the tap table; the proxy checks the codes around the pick
+STEP = 1.021     # string ratio per code, from the tap table; the proxy checks the codes around the pick
 HIERARCHY = ("cells/channel.spice", "cells/bias_loop.spice", "cells/section_a.spice", "cells/section_b.spice",
              "cells/cccii_bank.spice")
 

@@ -12,8 +12,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 from xschem_sheet import Sheet  # noqa: E402
 
 # table: R(code) = NOMINAL * STEP**(code - 16) at 27 C and typical sheet resistance
-NOMINAL = 19.37e3
-STEP = 1.019
+NOMINAL = 18.31e3
+STEP = 1.021
 RHIGH_SHARE = 0.22       # of NOMINAL, in rhigh, against the drift of the servoed gm
 
 # linear fits of the kit's resistors at 27 C: ohms per um of length and the two heads
@@ -54,7 +54,7 @@ for name, upper, lower, model, width, l_um in segments:
     y += pitch
 sheet.text("RH: rhigh 1u wide", 40, -800)
 sheet.text("RB: rest of R(0)", 40, -730)
-sheet.text("RS0 to RS30: 1.9 % steps, rppd 2u wide", 40, -660)
+sheet.text("RS0 to RS30: 2.1 % steps, rppd 2u wide", 40, -660)
 
 
 def tap(code):
