@@ -164,13 +164,14 @@ def stage_nodesets(folder, lines, bands):
     simulate(folder, path)
     loop = node_voltages(folder / "stage_bias.ic")
 
-    # the loop must have reached the design's bias voltages, within 150 mV
+    # The loop must have reached the design's bias voltages. The window of 250 mV takes in the corners and the
+    # trim codes, and still rejects the dead state (vbn near 0) and the latched one (vbn above 0.65 V).
     for net in BIAS_LINES:
         expected = [float(value) for line in own_nodesets
                     for value in re.findall(rf"(?i)\bv\({re.escape(prefix + net)}\)\s*=\s*([\d.]+)", line)]
         if not expected:
             raise StageError(f"the deck sets no node set on {prefix}{net}")
-        if abs(float(loop[f"v({net})"]) - expected[0]) > 0.15:
+        if abs(float(loop[f"v({net})"]) - expected[0]) > 0.25:
             raise StageError(f"the bias loop alone reached {net} = {float(loop[f'v({net})']):.3f} V after its "
                              f"start-up, against {expected[0]} V in the deck's node sets")
 

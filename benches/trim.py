@@ -12,19 +12,22 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure import MeasureError, response, wrdata
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import staging  # noqa: E402
+from measure import MeasureError, response, wrdata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NOMINAL_HZ = (4e6, 6e6, 8e6, 12e6)
 TEMPERATURES = (-40, 27, 85)
+BANDS = range(4)
 CALIBRATION_CODE = 16
 CODES = range(32)
 STEP = 1.021     # string ratio per code, from the tap table; the proxy checks the codes around the pick
 HIERARCHY = ("cells/channel.spice", "cells/bias_loop.spice", "cells/section_a.spice", "cells/section_b.spice",
              "cells/cccii_bank.spice")
 
-# Newton fails from the node sets (see the design notes), so every operating point is a transient.
-CHANNEL_OPTRAN = "optran 0 0 0 100n 80u 0"
+# Newton fails on the channel from a handful of node sets, so the channel's operating points are found in
+# stages (benches/staging.py); the proxy's is a transient.
 PROXY_OPTRAN = "optran 0 0 0 100n 20u 0"
 
 
@@ -41,26 +44,22 @@ def run(folder, name, text):
 
 
 def channel_deck(code, temperature, name):
+    """The channel's AC deck at one code and temperature, without the run's header, for the staging."""
     includes = "\n".join(f".include {ROOT / path}" for path in HIERARCHY)
-    bands = "\n".join(f"""alterparam band = {band}
-reset
-{CHANNEL_OPTRAN}
-ac dec 200 1e6 40e6
-let gain = db((v(out_p)-v(out_n))/(v(in_p)-v(in_n)))
-wrdata {name}_band{band}.txt gain""" for band in range(4))
     return f"""* trim evaluation, code {code}, {temperature} C
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT / 'benches/lib/channel_drive.spi'}
 vsig sig 0 dc 0 ac 1
 {includes}
 .param trim_code={code}
 .temp {temperature}
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{bands}
+foreach b 0 1 2 3
+  alterparam band = $b
+  reset
+  ac dec 200 1e6 40e6
+  let gain = db((v(out_p)-v(out_n))/(v(in_p)-v(in_n)))
+  wrdata {name}_band{{$b}}.txt gain
+end
 .endc
 .end
 """
@@ -69,9 +68,16 @@ set wr_vecnames
 def channel_f0(folder, code, temperature):
     """f0 of the four bands at one code and temperature, in Hz."""
     name = f"code{code}_t{temperature}".replace("-", "m")
-    run(folder, name, channel_deck(code, temperature, name))
+    deck = folder / f"{name}_deck.sp"
+    deck.write_text(channel_deck(code, temperature, name))
+    lines, control = staging.split_deck(deck)
+    lines, nodesets = staging.stage_nodesets(folder, lines, BANDS)
+    for band in BANDS:
+        path = staging.write_deck(folder, f"{name}_b{band}", f"trim evaluation, code {code}, {temperature} C, band {band}",
+                                  staging.with_band(lines, band) + nodesets[band], staging.unrolled(control, band), klu=False)
+        staging.simulate(folder, path)
     f0 = []
-    for band in range(4):
+    for band in BANDS:
         sweep = wrdata.read(folder / f"{name}_band{band}.txt")
         f0.append(response.centre_frequency(sweep["frequency"], sweep["gain"]))
     return f0

@@ -106,10 +106,29 @@ The slow_cold operating points stop
 -----------------------------------
 
 In the CI run on 8922b9f, every bench that takes its operating point as a transient stopped at
-slow_cold with "timestep too small" (ac, noise, compression and loop), while tt and fast_hot ran. The
-benches that start from a supply ramp (the start-up bench with the 1 us ramp, and the staged common-mode
-benches) run at slow_cold, so the circuit itself settles there. The failing step is the transient from
-the node sets, not found yet, and these rows have no slow_cold figure.
+slow_cold with "timestep too small" (ac, noise, compression and loop), while tt and fast_hot ran. We
+ran the channel's operating point at slow_cold in scratch decks to find out why.
+
+- The 80 us transient from the node sets stops with NaN on every node; with a 20 ns step it stops too.
+- A transient with a 1 us supply ramp, enables and source ramped with the supply, runs to 60 us but ends
+  in a second state of the bias loop: vbn 0.760 V, vcm 0.255 V, x at 0 V, tap 0.089 V, no kick. The
+  cascode-bias cells sink far more than the vcm regulator can source once vbn is high, vcm collapses,
+  the replica's steered drain turns off and the amplifier holds vbn up. The start-up senses drain 1,
+  which still carries current in that state, so it never fires. With the enables held low through the
+  ramp, as the controller in reset drives them, the start-up bench settles normally (9.68 us).
+- With the sense fingers on drain 2 and a PMOS switch from kickb pulling x to vcm, the kick does catch
+  that state, but the ramped transient then stops with "timestep too small" around 1 us under every
+  option we tried (reltol 1e-3, trapezoidal, gmin 1e-10, rshunt 1e12). That change is not in.
+- Newton converges in 2.5 s at tt and fast_hot from node sets on every node, but not at slow_cold.
+
+The benches now take the channel's operating point in stages (benches/staging.py): the bias loop alone
+starts up from a 1 us ramp with 20 pF on its tail line, the rest of the deck runs an op with vbn, vbp and
+vcm held at the loop's voltages, and the deck itself then converges by Newton from the union of both.
+The loop's state must lie within 250 mV of the design's bias voltages, so the dead and the latched state
+fail the bench. At slow_cold the ac, loop and noise benches now run (bench runs on 3292032: gain 0.364 to
+0.710 dB, loop margin 100.5 to 100.8 degrees, noise 87.7 to 90.1 uVrms), and each costs half the CPU time
+of the transient operating point at tt. The latched state with the enables high during the ramp is still
+a hazard of the design.
 
 The trim cannot reach slow_cold and fast_hot
 --------------------------------------------
