@@ -159,9 +159,19 @@ def stage_nodesets(folder, lines, bands):
     else:
         bias.append(instance)
     bias.append("cstage_vbn vbn 0 20p")
-    path = write_deck(folder, "stage_bias", "bias loop alone from its start-up", bias,
-                      ["tran 20n 20u uic", "wrnodev stage_bias.ic"])
-    simulate(folder, path)
+    # The start-up transient stops with "timestep too small" in a few mismatch samples, at the moment the
+    # kick lets go; a finer step, then a transient operating point of the loop alone, get past it.
+    for attempt, analysis in enumerate(("tran 20n 20u uic", "tran 2n 20u uic", "optran 0 0 0 100n 20u 0\nop")):
+        path = write_deck(folder, "stage_bias", "bias loop alone from its start-up", bias,
+                          [analysis, "wrnodev stage_bias.ic"])
+        try:
+            simulate(folder, path)
+            break
+        except StageError as error:
+            (folder / f"stage_bias_attempt{attempt}.log").write_text((folder / "stage_bias.log").read_text())
+            failure = error
+    else:
+        raise failure
     loop = node_voltages(folder / "stage_bias.ic")
 
     # The loop must have reached the design's bias voltages. The window of 250 mV takes in the corners and the
