@@ -14,13 +14,15 @@ xb2 lp_n xfb bp_p vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank zr
 xi1 in_p xin bp_p vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank zratio=2.0
 xi2 in_n xin bp_n vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank zratio=2.0
 
-* integrator capacitors, floating
-xcbp bp_p bp_n cap_cmim w=82.81u l=82.81u
-xclp lpc_p lpc_n cap_cmim w=26.49u l=26.49u
+* integrator capacitors, floating, less the capacitance that the drawn section adds to their nodes;
+* C_BP in two halves whose bottom plates load bp_p and bp_n alike
+xcbp1 bp_p bp_n cap_cmim w=38.00u l=90.31u
+xcbp2 bp_n bp_p cap_cmim w=38.00u l=90.31u
+xclp lpc_p lpc_n cap_cmim w=25.31u l=25.31u
 
-* lead resistors with C_LP against the slices' excess phase
-xrlp lp_p lpc_p vss rppd w=1u l=7u b=0 m=1
-xrln lp_n lpc_n vss rppd w=1u l=7u b=0 m=1
+* lead resistors with C_LP against the slices' excess phase, sized on the extracted section
+xrlp lp_p lpc_p vss rppd w=1u l=11.9u b=0 m=1
+xrln lp_n lpc_n vss rppd w=1u l=11.9u b=0 m=1
 
 * tied X nodes held down for the follower loops
 xcxf xfb vss cap_cmim w=18.20u l=18.20u

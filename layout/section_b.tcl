@@ -228,14 +228,32 @@ proc plan_row {row index x_centre} {
 
 # Tracks of a channel: each net's bus runs from its first pin to its last, or to its trunk,
 # and nets whose buses do not meet share a track (left-edge packing). Returns {net track}.
+# The mirror gates of a slice are its slowest nodes, so their buses keep the tracks on either
+# side clear: each fF there adds excess phase to the section's loop.
+set quiet_nets {d1 d2 n2}
+
+# Whether a track is free from x1 to x2, in the caller's record of used spans {x1 x2 quiet}
+proc track_free {used track x1 x2 {quiet_only 0}} {
+    if {$track < 0 || ![dict exists $used $track]} { return 1 }
+    foreach span [dict get $used $track] {
+        lassign $span a b quiet
+        if {($quiet || !$quiet_only) && $a < $x2 + 0.6 && $b > $x1 - 0.6} { return 0 }
+    }
+    return 1
+}
+
 proc pack_tracks {spans} {
-    set ends {}
+    global quiet_nets
+    set used [dict create]
     set tracks [dict create]
     foreach span [lsort -real -index 1 $spans] {
         lassign $span net x1 x2
+        set quiet [expr {$net in $quiet_nets}]
+        set neighbours_of [expr {$quiet ? 0 : 1}]
         set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] > $x1 - 0.6} { incr track }
-        if {$track == [llength $ends]} { lappend ends $x2 } else { lset ends $track $x2 }
+        while {![track_free $used $track $x1 $x2] || ![track_free $used [expr {$track - 1}] $x1 $x2 $neighbours_of]
+               || ![track_free $used [expr {$track + 1}] $x1 $x2 $neighbours_of]} { incr track }
+        dict lappend used $track [list $x1 $x2 $quiet]
         dict set tracks $net $track
     }
     return $tracks
@@ -306,8 +324,20 @@ proc plan_block {rows ports least_width} {
     }
     set pitch [expr {double($width) / ([llength $trunked] + 1)}]
     if {$pitch < 0.8} { error "no room for [llength $trunked] trunks in $width um" }
+
+    # trunks in the order of their pins' mean x, so that each stands near its pins
+    set centres {}
+    foreach net $trunked {
+        set xs {}
+        dict for {channel pins} $channels {
+            foreach {pin_net x} $pins { if {$pin_net eq $net} { lappend xs $x } }
+        }
+        lappend centres [list $net [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+    }
     set trunks [dict create]
-    foreach net $trunked { dict set trunks $net [q [expr {([dict size $trunks] + 1) * $pitch}]] }
+    foreach centre [lsort -real -index 1 $centres] {
+        dict set trunks [lindex $centre 0] [q [expr {([dict size $trunks] + 1) * $pitch}]]
+    }
 
     # each channel's buses and their tracks
     set buses [dict create]
@@ -516,33 +546,45 @@ proc slice_rows {u z} {
     # NMOS mirror, diode MN2
     lappend rows [list n [with_dummies [list $nm {vss vss vss}] [centroid [list \
         [list [list $nm {xn sx2 n2}] $u] [list [list $nm {n2c sn2 n2}] $u] [list [list $nm {zn sz2 n2}] $zu]]]]]
-    # NMOS cascodes
-    lappend rows [list n [with_dummies [list $nc {vss vss vss}] [centroid [list \
-        [list [list $nc {x xn vcasn}] $u] [list [list $nc {n2 n2c vcasn}] $u] [list [list $nc {z zn vcasn}] $zu]]]]]
+    # NMOS cascodes, and the NMOS mirror's pull-down beside them
+    lappend rows [list n [concat [with_dummies [list $nc {vss vss vss}] [centroid [list \
+        [list [list $nc {x xn vcasn}] $u] [list [list $nc {n2 n2c vcasn}] $u] [list [list $nc {z zn vcasn}] $zu]]]] \
+        [list [list $nl {n2 vss enb}]]]]
+    # correction sink, its switch and the enable inverter
+    lappend rows [list n [concat [lrepeat $zu [list $nk {z scn vcmfb}]] [lrepeat $u [list $nw {scn vss en}]] \
+        [list [list $nl {enb vss en}]]]]
+    # correction source, its switch and the enable inverter
+    lappend rows [list p [concat [lrepeat $u [list $pw {scp vdd enb}]] [lrepeat $zu [list $pk {z scp vbp}]] \
+        [list [list $pl {enb vdd en}]]]]
     # tail and its switch
     lappend rows [list n [concat [lrepeat $u [list $ns {tsw vss en}]] [lrepeat [expr {2 * $u}] [list $nt {src tsw vbn}]] \
         [lrepeat $u [list $ns {tsw vss en}]]]]
-    # input pair
+    # input pair, right below the PMOS cascodes that its drains feed
     lappend rows [list n [with_dummies [list $np {vss vss vss}] [centroid [list \
         [list [list $np {d1 src y}] $u] [list [list $np {d2 src x}] $u]]]]]
-    # correction sink, its switch, enable inverter and NMOS mirror pull-down
-    lappend rows [list n [concat [lrepeat $zu [list $nk {z scn vcmfb}]] [lrepeat $u [list $nw {scn vss en}]] \
-        [list [list $nl {enb vss en}] [list $nl {n2 vss enb}]]]]
-    # correction source, its switch, enable inverter and PMOS mirror pull-ups
-    lappend rows [list p [concat [lrepeat $u [list $pw {scp vdd enb}]] [lrepeat $zu [list $pk {z scp vbp}]] \
-        [list [list $pl {enb vdd en}] [list $pl {d1 vdd en}] [list $pl {d2 vdd en}]]]]
-    # PMOS cascodes
-    lappend rows [list p [with_dummies [list $pc {vdd vdd vdd}] [centroid [list \
-        [list [list $pc {z zp vcasp}] $zu] [list [list $pc {x xp vcasp}] $u] [list [list $pc {d1 d1c vcasp}] $u] \
-        [list [list $pc {d2 d2c vcasp}] $u] [list [list $pc {n2 f2c vcasp}] $u]]]]]
-    # PMOS mirrors, diodes MD1 and MD2 side by side
-    lappend rows [list p [with_dummies [list $pm {vdd vdd vdd}] [centroid [list \
-        [list [list $pm {zp sz1 d1}] $zu] [list [list $pm {xp sx1 d1}] $u] [list [list $pm {d1c sd1 d1}] $u] \
-        [list [list $pm {d2c sd2 d2}] $u] [list [list $pm {f2c sf2 d2}] $u]]]]]
-    # degeneration of the PMOS mirrors
-    lappend rows [list r [with_dummies [list $rp {vss vss}] [centroid [list \
-        [list [list $rp {vdd sz1}] $zu] [list [list $rp {vdd sx1}] $u] [list [list $rp {vdd sd1}] $u] \
-        [list [list $rp {vdd sd2}] $u] [list [list $rp {vdd sf2}] $u]]]]]
+
+    # PMOS cascodes, mirrors and their degeneration. The copies of MD1 stand in common centroid
+    # about it on the left and those of MD2 on the right, so that d1 and d2 each span their own
+    # group only; the mirrors' pull-ups stand between the groups in the cascode row.
+    set groups [list \
+        d1 [list [list z zp sz1 $zu] [list x xp sx1 $u] [list d1 d1c sd1 $u]] \
+        d2 [list [list d2 d2c sd2 $u] [list n2 f2c sf2 $u]]]
+    foreach {kind device} [list p $pc p $pm r $rp] {
+        set fingers {}
+        foreach {gate group} $groups {
+            set devices {}
+            foreach copy $group {
+                lassign $copy drain middle source count
+                set nets [dict get [list $pc [list $drain $middle vcasp] $pm [list $middle $source $gate] \
+                    $rp [list vdd $source]] $device]
+                lappend devices [list [list $device $nets] $count]
+            }
+            lappend fingers {*}[centroid $devices]
+            if {$device eq $pc && $gate eq "d1"} { lappend fingers [list $pl {d1 vdd en}] [list $pl {d2 vdd en}] }
+        }
+        set dummy [expr {$kind eq "r" ? {vss vss} : {vdd vdd vdd}}]
+        lappend rows [list $kind [with_dummies [list $device $dummy] $fingers]]
+    }
     return $rows
 }
 
@@ -795,7 +837,8 @@ proc reach {net side y} {
 proc draw_core {name with_cmfb} {
     global block bank cell core_banks column_nets joined tracks_below descending core section_ports
     # devices first, since drawing one makes it the edit cell
-    set cbp [device c {*}[passive xcbp]]
+    set cbp [device c {*}[passive xcbp1]]
+    if {[passive xcbp1] ne [passive xcbp2]} { error "the two halves of C_BP differ" }
     set clp [device c {*}[passive xclp]]
     set cxf [device c {*}[passive xcxf]]
     set cxi [device c {*}[passive xcxi]]
@@ -866,9 +909,16 @@ proc draw_core {name with_cmfb} {
         }
     }
 
-    capacitor $cbp 0
+    # C_BP in two halves side by side, the left one's top plate on bp_p and the right one's on
+    # bp_n, so that their bottom plates load the two nodes alike
+    lassign [dict get $cell($cbp) outline] x1 y1 x2 y2
+    set offset [expr {($x2 - $x1) / 2.0 + 1.0}]
+    capacitor $cbp -$offset
     rise -6 [expr {$band_bottom - 1.5}] bp_p
-    bottom_tab 6 bp_n
+    bottom_tab -10 bp_n
+    capacitor $cbp $offset
+    rise 6 [expr {$band_bottom - 1.5}] bp_n
+    bottom_tab 10 bp_p
     capacitor $cxf -88
     rise -86 [expr {$band_bottom - 1.5}] xfb
     bottom_tab -94 vss
