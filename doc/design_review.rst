@@ -112,9 +112,30 @@ what that run gave. Runs named "slice bench" or "replica bench" are the block be
      - Startup bench at tt: 6.87 us with the 1 us ramp. The 100 us ramp stops at 40.3 us (vdd 0.48 V)
        with "timestep too small" on en2; on the pending list
    * - Every operating point needed 66 s of source stepping
-     - costs CI time
-     - Node sets from the design's bias voltages, and a transient operating point of 80 us
-     - 52 s per channel operating point against 158 s before; Newton still fails (design notes)
+     - costs CI time, and stopped every slow_cold row
+     - The operating point in stages (benches/staging.py): the bias loop alone from its start-up, the
+       sections on its held bias lines, then Newton from both. The transient operating point of 80 us
+       that came first stopped at slow_cold with NaN on every node
+     - Bench runs on 3292032: ac at tt in 101 s against 214 s, and at slow_cold gain 0.364 to 0.710 dB,
+       loop margin 100.5 to 100.8 degrees, noise 87.7 to 90.1 uVrms. Newton on the whole channel from
+       the typed node sets alone still fails (design notes)
+   * - The bias loop has a latched state with vbn high (found while mending the slow_cold operating point)
+     - can stop the filter at power-up
+     - Not mended. The enables stay low through the supply ramp while the controller is in reset, and
+       the start-up bench then settles. Sensing drain 2 in the start-up catches the state but the
+       transient stops at the release (design notes)
+     - Scratch transient at slow_cold, 1 us ramp with the enables high: vbn 0.760 V, vcm 0.255 V, x 0 V
+   * - The tap table was centred on tt while the corners needed codes 0 and 29
+     - blocks f0_trimmed at slow_cold and fast_hot
+     - R(16) moved to the middle of the corners' need at 27 C and the step widened to 2.1 %, so code 16
+       sits where tt needed code 13
+     - Trim bench runs on 5ad4ee9: tt code 16, worst 2.871 %; fast_hot code 30, worst 2.490 %. At
+       slow_cold the unit gm rises only 20 % from code 16 to code 2 against 34 % in the table, and the
+       search picks code 4 with a predicted 4.76 %
+   * - The bias-loop fault had no CI entry
+     - a compensation slip could pass
+     - tests/faults/miller_to_ground.patch in a [[fault]] aimed at bias_loop_margin
+     - Loop bench on the patched copy at tt: -72.2 to -36.2 degrees
    * - CI signed off only three rows at tt
      - regressions could pass CI
      - Every row's bench in signoff/channel_filter.toml at every corner of its row
