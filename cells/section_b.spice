@@ -31,16 +31,6 @@ xcxi xin vss cap_cmim w=18.20u l=18.20u
 * cascode gate lines
 xcas vbn vbp vcm vcasn vcasp vdd vss cascode_bias
 
-* estimated wire loads
-cwbp1 bp_p vss 30f
-cwbp2 bp_n vss 30f
-cwlp1 lp_p vss 30f
-cwlp2 lp_n vss 30f
-cwvbn vbn vss 60f
-cwvbp vbp vss 60f
-cwfb1 vcmfb_bp vss 60f
-cwfb2 vcmfb_lp vss 60f
-
 .ends
 
 .subckt section_b in_p in_n bp_p bp_n vbn vbp vcm en2 en1 en0 vdd vss
