@@ -10,7 +10,8 @@ at slow_cold, so the operating point is found in three steps, in the run folder 
 3. the deck itself runs from the union of both as node sets, one band at a time, where Newton converges.
 
 The deck keeps its own control section. A `foreach b` loop over the bands is unrolled into one run per band,
-and its optran lines are dropped, because the node sets now place the operating point.
+and its optran lines give way to Newton with a short transient fallback, because the node sets now place
+the operating point.
 """
 
 import argparse
@@ -22,6 +23,10 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BIAS_LINES = ("vbn", "vbp", "vcm")
+
+# Newton, then gmin stepping; where both fail, a short transient operating point in place of source stepping,
+# which ran for half an hour at slow_cold. reset restores the default, so this follows every reset.
+FALLBACK = "optran 1 1 0 50n 20u 0"
 
 # elements that the bias-loop stage keeps besides the loop: supplies, trim drivers and the tail probe
 KEEP = re.compile(r"(vdd|vss|vt\d|rt\d|vprobe|iprobe)$", re.I)
@@ -109,6 +114,20 @@ def with_band(lines, band):
     result = [re.sub(r"(?i)^(\.param\b.*\bband\s*=\s*)\d+", rf"\g<1>{band}", line) for line in lines]
     if result == lines and band != 0:
         raise StageError("the deck has no .param band to set")
+    return result
+
+
+def with_parameters(lines, environment):
+    """The deck's .param lines with the values that signoff sets for this run (SIGNOFF_<NAME>)."""
+    own = {"CORNER", "PROCESS", "VDD", "TEMP", "SEED", "DIR", "HEADER", "NETLIST"}
+    result = []
+    for line in lines:
+        if line.lower().startswith(".param"):
+            for key, value in environment.items():
+                name = key[len("SIGNOFF_"):]
+                if key.startswith("SIGNOFF_") and name not in own:
+                    line = re.sub(rf"(?i)(\b{re.escape(name)}\s*=\s*)[^\s]+", rf"\g<1>{value}", line)
+        result.append(line)
     return result
 
 
@@ -202,7 +221,8 @@ def stage_nodesets(folder, lines, bands):
     has_band = any(re.match(r"(?i)\.param\b.*\bband\s*=", line) for line in lines)
     control = []
     for band in bands:
-        control += ([f"alterparam band = {band}", "reset"] if has_band else []) + ["op", f"wrnodev stage_band{band}.ic"]
+        control += ([f"alterparam band = {band}", "reset"] if has_band else []) + [FALLBACK, "op",
+                                                                                   f"wrnodev stage_band{band}.ic"]
     path = write_deck(folder, "stage_held", "the deck with its bias lines held", rest + own_nodesets, control)
     simulate(folder, path)
 
@@ -228,12 +248,15 @@ def stage_nodesets(folder, lines, bands):
 
 
 def unrolled(control, band):
-    """The deck's control lines for one band: its foreach over the bands opened, its optran lines dropped."""
-    result, depth, band_loop = [f"set b = {band}"], 0, None
+    """The deck's control lines for one band: its foreach over the bands opened, its optran lines replaced."""
+    result, depth, band_loop = [f"set b = {band}", FALLBACK], 0, None
     for line in control:
         words = line.split()
         keyword = words[0].lower() if words else ""
         if keyword == "optran" or keyword == "set" and words[1:2] == ["num_threads=1"]:
+            continue
+        if keyword == "reset":
+            result += [line, line[:len(line) - len(line.lstrip())] + FALLBACK]
             continue
         if keyword in ("foreach", "while", "repeat", "dowhile", "if"):
             depth += 1
@@ -259,6 +282,7 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     deck = (ROOT / args.deck).resolve() if not args.deck.is_absolute() else args.deck
     lines, control = split_deck(deck)
+    lines = with_parameters(lines, os.environ)
 
     loops = [line.split()[2:] for line in control if line.split()[:2] == ["foreach", "b"]]
     if args.bands:

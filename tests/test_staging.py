@@ -27,7 +27,9 @@ def test_band_loop_opened_and_optran_dropped():
     lines = staging.unrolled(CONTROL, 2)
     assert lines[0] == "set b = 2"
     assert not any(line.split()[:2] == ["foreach", "b"] for line in lines)
-    assert not any(line.strip().startswith("optran") for line in lines)
+    assert not any(line.strip().startswith("optran 0 0 0") for line in lines)
+    # Newton with a short transient fallback after every reset
+    assert lines[lines.index("  reset") + 1].strip() == staging.FALLBACK
     assert "set num_threads=1" not in lines
     # the inner loop and the if keep their own ends, the band loop's end goes
     assert sum(line.strip() == "end" for line in lines) == 2
@@ -36,7 +38,8 @@ def test_band_loop_opened_and_optran_dropped():
 
 def test_other_loops_stay():
     control = ["foreach s 0 0.05", "  reset", "  optran 0 0 0 100n 80u 0", "  op", "end"]
-    assert staging.unrolled(control, 0) == ["set b = 0", "foreach s 0 0.05", "  reset", "  op", "end"]
+    assert staging.unrolled(control, 0) == ["set b = 0", staging.FALLBACK, "foreach s 0 0.05", "  reset",
+                                            "  " + staging.FALLBACK, "  op", "end"]
 
 
 def test_band_parameter_set():
