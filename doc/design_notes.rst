@@ -141,14 +141,68 @@ density from the slices, and the tap table was centred on tt. The five mismatch 
 4.3 to 11.7 %; sample 2 predicts 10 % before it measures, so one band moves away from the others, which
 points at the slices' own mismatch more than at the replica.
 
-Drawn section B
----------------
+Section B as drawn
+------------------
 
-The extracted section B carries 575 to 690 fF on each band-pass node and 15 to 17 fF on each inner node
-of a unit slice, against the 30 fF and 1 fF estimated in the schematic. Its Q rises to 3.25 to 6.39 at tt
-(section_b run on cd000cb), with f0 9 to 12 % low. Lead resistors of 12 to 13 um restore Q in a tt run
-of the extracted netlist, and the MIM values should shrink by the drawn parasitics. Until then the
-channel's rows simulate the schematic of section B.
+The first drawing of section B carried 575 to 690 fF on each band-pass node and 6 to 50 fF on the inner
+nodes of the slices, against the 30 fF and 1 fF that the schematic estimates. Its own rows read Q 3.25 to
+6.39 at tt, 3.24 to 5.21 at slow_cold and 3.19 to 9.62 at fast_hot, and f0 down to -28.8 % at slow_cold
+(section_b run on cd000cb). We took parts of the extracted capacitance out of that netlist in scratch runs
+at tt to find where it acts. The capacitance on the band-pass and low-pass nodes lowered f0 by about 8 %
+and moved Q by less than 1 %. The capacitance inside the slices raised Q by an excess phase that grows in
+proportion to frequency, about 0.014 in 1/Q per MHz. Most of it sat on the PMOS mirror gates d1 and d2,
+which are the slowest nodes of a slice because their diodes are degenerated, and the next largest part on
+the NMOS mirror gate n2.
+
+The drawing was changed at those nodes. The PMOS cascode, mirror and degeneration rows of a slice hold the
+copies of MD1 in common centroid on the left and those of MD2 on the right, so that d1 and d2 each span
+half a row. The input pair sits right below the PMOS cascodes that its drains feed, the mirrors' pull-ups
+and pull-down stand in the cascode rows, the buses of d1, d2 and n2 keep the tracks beside them clear, and
+every trunk stands in the order of its pins' mean position. In a 4-unit slice this took d1 from 50 to 34
+fF, d2 from 42 to 29 fF, n2 from 50 to 42 fF and the PMOS cascode nodes down by about a third. C_BP is drawn
+as two halves side by side with their top plates on opposite nodes, so that the bottom plates load bp_p
+and bp_n alike (162 and 171 fF to vss, where one MIM gave 135 and 201 fF). C_BP and C_LP were then made
+smaller by the differential capacitance that the drawing adds to their nodes, and the lead resistors were
+lengthened until Q held in every band at tt and slow_cold.
+
+.. list-table:: Attempts on the section_b rows, trim code 16
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - Q (2.587 to 3.161)
+     - f0 error
+     - run
+   * - 1. sizes and lead only, first drawing
+     - C_BP 9.91 pF, C_LP 0.912 pF, lead 14 um
+     - 2.80 to 5.27, missed at tt and slow_cold in the 12 MHz band and at fast_hot in the 8 and 12 MHz bands
+     - up to +34.2 % at fast_hot
+     - extracted netlist of cd000cb with the sizes edited, bias of that tree
+   * - 2. redrawn slices and C_BP
+     - C_BP 10.32 pF in two halves, C_LP 0.965 pF, lead 11.9 um
+     - 2.606 to 3.754, missed at fast_hot in the 12 MHz band only
+     - -21.1 to +34.3 %, met
+     - section_b run on 094f91c
+   * - 3. longer lead on the redrawn section
+     - lead 12.8 um
+     - 2.467 to 3.451, missed at tt and slow_cold in the 8 MHz band, at slow_cold in the 12 MHz band and at fast_hot in the 12 MHz band
+     - -21.0 to +36.1 %
+     - extracted netlist of 094f91c with the lead edited
+
+The second attempt is the one drawn. Q at fast_hot in the 12 MHz band stays open at 3.754. The schematic
+section reads 3.241 there itself (scratch run of the section_b bench on the schematic of 4595086 with the
+bias loop of 5ad4ee9), and in that band its Q moves over the corners by nearly the whole width of the row, so a
+lead resistor cannot hold both ends once the drawing adds excess phase. The slices' own excess phase has to
+fall for this row. The lead also raises f0 in the upper bands, because the series resistor lowers the
+capacitance that the low-pass node sees at high frequency, so the band-to-band spread of f0 at code 16 is
+7.7 % at tt and 12.4 % at fast_hot, against 3.8 % and 6.3 % in the schematic. Note that the lead follows
+rppd and C_LP but not the trim code. In scratch runs of an earlier extraction (lead 12.4 um) with the trim
+code set near the nominal f0 at fast_hot and at slow_cold, Q in the 12 MHz band read 4.57 and 2.28.
+
+The channel benches now simulate the extracted section B, except tied_x, whose loop opener cannot yet work
+on a flat netlist. The ac bench at tt reads gain 0.451 to 0.998 dB and f0 3.931 to 12.447 MHz on it
+(``signoff sim`` on 74fd8c4's configuration), and takes 432 s of CPU, because each band's AC runs on the
+flat extraction with the default solver.
 
 CPU time per bench
 ------------------
