@@ -218,13 +218,24 @@ def stage_nodesets(folder, lines, bands):
                                                                    setting))
                                           for line in own_nodesets) if kept]
         own_nodesets = [f".nodeset {line}" for line in own_nodesets]
+    # Each band in a run of its own, so that an op that fails can be tried again another way: Newton and
+    # gmin stepping with a 20 us transient behind them, then a longer transient with a finer step, then
+    # ngspice's whole default sequence with source stepping.
     has_band = any(re.match(r"(?i)\.param\b.*\bband\s*=", line) for line in lines)
-    control = []
+    held_lines = rest + own_nodesets
     for band in bands:
-        control += ([f"alterparam band = {band}", "reset"] if has_band else []) + [FALLBACK, "op",
-                                                                                   f"wrnodev stage_band{band}.ic"]
-    path = write_deck(folder, "stage_held", "the deck with its bias lines held", rest + own_nodesets, control)
-    simulate(folder, path)
+        band_lines = with_band(held_lines, band) if has_band else held_lines
+        for attempt, method in enumerate((FALLBACK, "optran 0 0 0 10n 40u 0", "optran 1 1 1 100n 10u 0")):
+            path = write_deck(folder, f"stage_held_band{band}", f"the deck with its bias lines held, band {band}",
+                              band_lines, [method, "op", f"wrnodev stage_band{band}.ic"])
+            try:
+                simulate(folder, path)
+                break
+            except StageError as error:
+                (folder / f"stage_held_band{band}_attempt{attempt}.log").write_text(path.with_suffix(".log").read_text())
+                failure = error
+        else:
+            raise failure
 
     # A node that a source holds against ground needs no node set, and KLU refuses one on a node that
     # nothing else touches.
@@ -294,10 +305,12 @@ def main():
         bands = [int(next(value for value in values if value).group(1))] if any(values) else [0]
 
     lines, nodesets = stage_nodesets(folder, lines, bands)
+    # ngspice runs .noise only with its default solver
+    noise = any(line.split()[:1] == ["noise"] for line in control)
     logs = []
     for band in bands:
         path = write_deck(folder, f"{deck.stem}_band{band}", f"{deck.stem}, band {band}",
-                          with_band(lines, band) + nodesets[band], unrolled(control, band), klu=False)
+                          with_band(lines, band) + nodesets[band], unrolled(control, band), klu=not noise)
         logs.append(simulate(folder, path))
     (folder / "run.log").write_text("".join(logs))
     if args.post:

@@ -74,7 +74,7 @@ def channel_f0(folder, code, temperature):
     lines, nodesets = staging.stage_nodesets(folder, lines, BANDS)
     for band in BANDS:
         path = staging.write_deck(folder, f"{name}_b{band}", f"trim evaluation, code {code}, {temperature} C, band {band}",
-                                  staging.with_band(lines, band) + nodesets[band], staging.unrolled(control, band), klu=False)
+                                  staging.with_band(lines, band) + nodesets[band], staging.unrolled(control, band))
         staging.simulate(folder, path)
     f0 = []
     for band in BANDS:

@@ -19,8 +19,8 @@ xcbp bp_p bp_n cap_cmim w=98.94u l=98.94u
 xclp lpc_p lpc_n cap_cmim w=32.13u l=32.13u
 
 * lead resistors with C_LP against the slices' excess phase
-xrlp lp_p lpc_p vss rppd w=1u l=4.5u b=0 m=1
-xrln lp_n lpc_n vss rppd w=1u l=4.5u b=0 m=1
+xrlp lp_p lpc_p vss rppd w=1u l=5.25u b=0 m=1
+xrln lp_n lpc_n vss rppd w=1u l=5.25u b=0 m=1
 
 * tied X nodes held down for the follower loops
 xcxf xfb vss cap_cmim w=18.20u l=18.20u
