@@ -6,7 +6,8 @@ Newton fails on the whole channel from a handful of node sets, and the 80 us tra
 at slow_cold, so the operating point is found in three steps, in the run folder ($SIGNOFF_DIR):
 
 1. the bias loop alone starts up from a 1 us supply ramp with 20 pF on its tail line (stage_bias);
-2. the rest of the deck runs an op with vbn, vbp and vcm held at the loop's voltages (stage_held);
+2. the rest of the deck runs an op with vbn, vbp and vcm held at the loop's voltages (stage_held); away
+   from 27 C, where that op fails, a DC sweep of the temperature from 27 C carries it to the deck's own;
 3. the deck itself runs from the union of both as node sets, one band at a time, where Newton converges.
 
 The deck keeps its own control section. A `foreach b` loop over the bands is unrolled into one run per band,
@@ -131,6 +132,12 @@ def with_parameters(lines, environment):
     return result
 
 
+def deck_temperature(lines):
+    """The deck's own .temp, else the run's."""
+    values = [float(line.split()[1]) for line in lines if line.lower().startswith(".temp")]
+    return values[-1] if values else float(os.environ.get("SIGNOFF_TEMP", 27))
+
+
 def bias_place(lines):
     """Where the deck's bias loop sits: its instance line, and the prefix of the loop's nets in the deck."""
     for line in lines:
@@ -219,15 +226,19 @@ def stage_nodesets(folder, lines, bands):
                                           for line in own_nodesets) if kept]
         own_nodesets = [f".nodeset {line}" for line in own_nodesets]
     # Each band in a run of its own, so that an op that fails can be tried again another way: Newton and
-    # gmin stepping with a 20 us transient behind them, then a longer transient with a finer step, then
-    # ngspice's whole default sequence with source stepping.
+    # gmin stepping with a 20 us transient behind them, then, away from 27 C, a sweep of the temperature
+    # from 27 C, where the held op converges, to the deck's own.
     has_band = any(re.match(r"(?i)\.param\b.*\bband\s*=", line) for line in lines)
     held_lines = rest + own_nodesets
+    temperature = deck_temperature(held_lines)
+    methods = [[FALLBACK, "op"]]
+    if temperature != 27:
+        methods.append([FALLBACK, f"dc temp 27 {temperature:g} {(temperature - 27) / 8:g}"])
     for band in bands:
         band_lines = with_band(held_lines, band) if has_band else held_lines
-        for attempt, method in enumerate((FALLBACK, "optran 0 0 0 10n 40u 0", "optran 1 1 1 100n 10u 0")):
+        for attempt, method in enumerate(methods):
             path = write_deck(folder, f"stage_held_band{band}", f"the deck with its bias lines held, band {band}",
-                              band_lines, [method, "op", f"wrnodev stage_band{band}.ic"])
+                              band_lines, method + [f"wrnodev stage_band{band}.ic"])
             try:
                 simulate(folder, path)
                 break

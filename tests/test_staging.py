@@ -64,3 +64,13 @@ def test_unreadable_operating_point_fails(tmp_path):
 def test_deck_without_bias_loop_fails():
     with pytest.raises(staging.StageError):
         staging.bias_place(["r1 a b 1k", "x1 a b amp"])
+
+
+def test_deck_temperature(monkeypatch):
+    # the deck's own .temp wins over the run's; the last one counts, as in ngspice
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert staging.deck_temperature(["r1 a 0 1k", ".temp -40", ".temp 27"]) == 27
+    assert staging.deck_temperature(["r1 a 0 1k", ".TEMP -40"]) == -40
+    assert staging.deck_temperature(["r1 a 0 1k"]) == 85
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert staging.deck_temperature(["r1 a 0 1k"]) == 27
