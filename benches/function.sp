@@ -16,7 +16,8 @@ vb1 b1_drv 0 pwl(0 0 {t_band2} 0 {t_band2+1n} {vdd})
 rb0 b0_drv band0 1k
 rb1 b1_drv band1 1k
 
-* 20 MHz clock, 12 cycles after each band change, 1 ns edges (points typed out by a script)
+* 20 MHz clock, 12 cycles after each band change, 1 ns edges (points typed out by
+* benches/clock_pwl.py 12 8000 12500 17000)
 vclk clk_drv 0 pwl(0.000n 0 8000.000n 0 8001.000n {vdd*1} 8025.000n {vdd*1} 8026.000n 0 8050.000n 0 8051.000n {vdd*1} 8075.000n
 + {vdd*1} 8076.000n 0 8100.000n 0 8101.000n {vdd*1} 8125.000n {vdd*1} 8126.000n 0 8150.000n 0 8151.000n {vdd*1}
 + 8175.000n {vdd*1} 8176.000n 0 8200.000n 0 8201.000n {vdd*1} 8225.000n {vdd*1} 8226.000n 0 8250.000n 0

@@ -14,64 +14,40 @@ vb0 b0_drv 0 pwl(0 {vdd*1} 7.0u {vdd*1} 7.001u {vdd*0} 10.2u {vdd*0} 10.201u {vd
 rb1 b1_drv band1 1k
 rb0 b0_drv band0 1k
 
-* 20 MHz clock, 12 cycles after reset and after each band change, 1 ns edges (points typed out by a script)
-vclk clk_drv 0 pwl(0.000n 0 2000.000n 0 2001.000n {vdd*1} 2025.000n {vdd*1} 2026.000n 0 2050.000n 0 2051.000n {vdd*1} 2075.000n
-+ {vdd*1} 2076.000n 0 2100.000n 0 2101.000n {vdd*1} 2125.000n {vdd*1} 2126.000n 0 2150.000n 0 2151.000n {vdd*1}
-+ 2175.000n {vdd*1} 2176.000n 0 2200.000n 0 2201.000n {vdd*1} 2225.000n {vdd*1} 2226.000n 0 2250.000n 0
-+ 2251.000n {vdd*1} 2275.000n {vdd*1} 2276.000n 0 2300.000n 0 2301.000n {vdd*1} 2325.000n {vdd*1} 2326.000n 0
-+ 2350.000n 0 2351.000n {vdd*1} 2375.000n {vdd*1} 2376.000n 0 2400.000n 0 2401.000n {vdd*1} 2425.000n {vdd*1}
-+ 2426.000n 0 2450.000n 0 2451.000n {vdd*1} 2475.000n {vdd*1} 2476.000n 0 2500.000n 0 2501.000n {vdd*1}
-+ 2525.000n {vdd*1} 2526.000n 0 2550.000n 0 2551.000n {vdd*1} 2575.000n {vdd*1} 2576.000n 0 7000.000n 0
-+ 7001.000n {vdd*1} 7025.000n {vdd*1} 7026.000n 0 7050.000n 0 7051.000n {vdd*1} 7075.000n {vdd*1} 7076.000n 0
-+ 7100.000n 0 7101.000n {vdd*1} 7125.000n {vdd*1} 7126.000n 0 7150.000n 0 7151.000n {vdd*1} 7175.000n {vdd*1}
-+ 7176.000n 0 7200.000n 0 7201.000n {vdd*1} 7225.000n {vdd*1} 7226.000n 0 7250.000n 0 7251.000n {vdd*1}
-+ 7275.000n {vdd*1} 7276.000n 0 7300.000n 0 7301.000n {vdd*1} 7325.000n {vdd*1} 7326.000n 0 7350.000n 0
-+ 7351.000n {vdd*1} 7375.000n {vdd*1} 7376.000n 0 7400.000n 0 7401.000n {vdd*1} 7425.000n {vdd*1} 7426.000n 0
-+ 7450.000n 0 7451.000n {vdd*1} 7475.000n {vdd*1} 7476.000n 0 7500.000n 0 7501.000n {vdd*1} 7525.000n {vdd*1}
-+ 7526.000n 0 7550.000n 0 7551.000n {vdd*1} 7575.000n {vdd*1} 7576.000n 0 10200.000n 0 10201.000n {vdd*1}
-+ 10225.000n {vdd*1} 10226.000n 0 10250.000n 0 10251.000n {vdd*1} 10275.000n {vdd*1} 10276.000n 0 10300.000n 0
-+ 10301.000n {vdd*1} 10325.000n {vdd*1} 10326.000n 0 10350.000n 0 10351.000n {vdd*1} 10375.000n {vdd*1}
-+ 10376.000n 0 10400.000n 0 10401.000n {vdd*1} 10425.000n {vdd*1} 10426.000n 0 10450.000n 0 10451.000n {vdd*1}
-+ 10475.000n {vdd*1} 10476.000n 0 10500.000n 0 10501.000n {vdd*1} 10525.000n {vdd*1} 10526.000n 0 10550.000n 0
-+ 10551.000n {vdd*1} 10575.000n {vdd*1} 10576.000n 0 10600.000n 0 10601.000n {vdd*1} 10625.000n {vdd*1}
-+ 10626.000n 0 10650.000n 0 10651.000n {vdd*1} 10675.000n {vdd*1} 10676.000n 0 10700.000n 0 10701.000n {vdd*1}
-+ 10725.000n {vdd*1} 10726.000n 0 10750.000n 0 10751.000n {vdd*1} 10775.000n {vdd*1} 10776.000n 0 13400.000n 0
-+ 13401.000n {vdd*1} 13425.000n {vdd*1} 13426.000n 0 13450.000n 0 13451.000n {vdd*1} 13475.000n {vdd*1}
-+ 13476.000n 0 13500.000n 0 13501.000n {vdd*1} 13525.000n {vdd*1} 13526.000n 0 13550.000n 0 13551.000n {vdd*1}
-+ 13575.000n {vdd*1} 13576.000n 0 13600.000n 0 13601.000n {vdd*1} 13625.000n {vdd*1} 13626.000n 0 13650.000n 0
-+ 13651.000n {vdd*1} 13675.000n {vdd*1} 13676.000n 0 13700.000n 0 13701.000n {vdd*1} 13725.000n {vdd*1}
-+ 13726.000n 0 13750.000n 0 13751.000n {vdd*1} 13775.000n {vdd*1} 13776.000n 0 13800.000n 0 13801.000n {vdd*1}
-+ 13825.000n {vdd*1} 13826.000n 0 13850.000n 0 13851.000n {vdd*1} 13875.000n {vdd*1} 13876.000n 0 13900.000n 0
-+ 13901.000n {vdd*1} 13925.000n {vdd*1} 13926.000n 0 13950.000n 0 13951.000n {vdd*1} 13975.000n {vdd*1}
-+ 13976.000n 0 16600.000n 0 16601.000n {vdd*1} 16625.000n {vdd*1} 16626.000n 0 16650.000n 0 16651.000n {vdd*1}
-+ 16675.000n {vdd*1} 16676.000n 0 16700.000n 0 16701.000n {vdd*1} 16725.000n {vdd*1} 16726.000n 0 16750.000n 0
-+ 16751.000n {vdd*1} 16775.000n {vdd*1} 16776.000n 0 16800.000n 0 16801.000n {vdd*1} 16825.000n {vdd*1}
-+ 16826.000n 0 16850.000n 0 16851.000n {vdd*1} 16875.000n {vdd*1} 16876.000n 0 16900.000n 0 16901.000n {vdd*1}
-+ 16925.000n {vdd*1} 16926.000n 0 16950.000n 0 16951.000n {vdd*1} 16975.000n {vdd*1} 16976.000n 0 17000.000n 0
-+ 17001.000n {vdd*1} 17025.000n {vdd*1} 17026.000n 0 17050.000n 0 17051.000n {vdd*1} 17075.000n {vdd*1}
-+ 17076.000n 0 17100.000n 0 17101.000n {vdd*1} 17125.000n {vdd*1} 17126.000n 0 17150.000n 0 17151.000n {vdd*1}
-+ 17175.000n {vdd*1} 17176.000n 0 19800.000n 0 19801.000n {vdd*1} 19825.000n {vdd*1} 19826.000n 0 19850.000n 0
-+ 19851.000n {vdd*1} 19875.000n {vdd*1} 19876.000n 0 19900.000n 0 19901.000n {vdd*1} 19925.000n {vdd*1}
-+ 19926.000n 0 19950.000n 0 19951.000n {vdd*1} 19975.000n {vdd*1} 19976.000n 0 20000.000n 0 20001.000n {vdd*1}
-+ 20025.000n {vdd*1} 20026.000n 0 20050.000n 0 20051.000n {vdd*1} 20075.000n {vdd*1} 20076.000n 0 20100.000n 0
-+ 20101.000n {vdd*1} 20125.000n {vdd*1} 20126.000n 0 20150.000n 0 20151.000n {vdd*1} 20175.000n {vdd*1}
-+ 20176.000n 0 20200.000n 0 20201.000n {vdd*1} 20225.000n {vdd*1} 20226.000n 0 20250.000n 0 20251.000n {vdd*1}
-+ 20275.000n {vdd*1} 20276.000n 0 20300.000n 0 20301.000n {vdd*1} 20325.000n {vdd*1} 20326.000n 0 20350.000n 0
-+ 20351.000n {vdd*1} 20375.000n {vdd*1} 20376.000n 0 23000.000n 0 23001.000n {vdd*1} 23025.000n {vdd*1}
-+ 23026.000n 0 23050.000n 0 23051.000n {vdd*1} 23075.000n {vdd*1} 23076.000n 0 23100.000n 0 23101.000n {vdd*1}
-+ 23125.000n {vdd*1} 23126.000n 0 23150.000n 0 23151.000n {vdd*1} 23175.000n {vdd*1} 23176.000n 0 23200.000n 0
-+ 23201.000n {vdd*1} 23225.000n {vdd*1} 23226.000n 0 23250.000n 0 23251.000n {vdd*1} 23275.000n {vdd*1}
-+ 23276.000n 0 23300.000n 0 23301.000n {vdd*1} 23325.000n {vdd*1} 23326.000n 0 23350.000n 0 23351.000n {vdd*1}
-+ 23375.000n {vdd*1} 23376.000n 0 23400.000n 0 23401.000n {vdd*1} 23425.000n {vdd*1} 23426.000n 0 23450.000n 0
-+ 23451.000n {vdd*1} 23475.000n {vdd*1} 23476.000n 0 23500.000n 0 23501.000n {vdd*1} 23525.000n {vdd*1}
-+ 23526.000n 0 23550.000n 0 23551.000n {vdd*1} 23575.000n {vdd*1} 23576.000n 0 26200.000n 0 26201.000n {vdd*1}
-+ 26225.000n {vdd*1} 26226.000n 0 26250.000n 0 26251.000n {vdd*1} 26275.000n {vdd*1} 26276.000n 0 26300.000n 0
-+ 26301.000n {vdd*1} 26325.000n {vdd*1} 26326.000n 0 26350.000n 0 26351.000n {vdd*1} 26375.000n {vdd*1}
-+ 26376.000n 0 26400.000n 0 26401.000n {vdd*1} 26425.000n {vdd*1} 26426.000n 0 26450.000n 0 26451.000n {vdd*1}
-+ 26475.000n {vdd*1} 26476.000n 0 26500.000n 0 26501.000n {vdd*1} 26525.000n {vdd*1} 26526.000n 0 26550.000n 0
-+ 26551.000n {vdd*1} 26575.000n {vdd*1} 26576.000n 0 26600.000n 0 26601.000n {vdd*1} 26625.000n {vdd*1}
-+ 26626.000n 0 26650.000n 0 26651.000n {vdd*1} 26675.000n {vdd*1} 26676.000n 0 26700.000n 0 26701.000n {vdd*1}
-+ 26725.000n {vdd*1} 26726.000n 0 26750.000n 0 26751.000n {vdd*1} 26775.000n {vdd*1} 26776.000n 0)
+* 20 MHz clock, 6 cycles after reset and after each band change, one more than the controller takes to
+* load the enables, 1 ns edges (points typed out
+* by benches/clock_pwl.py 6 2000 7000 10200 13400 16600 19800 23000 26200)
+vclk clk_drv 0 pwl(0.000n 0 2000.000n 0 2001.000n {vdd*1} 2025.000n {vdd*1} 2026.000n 0 2050.000n 0
++ 2051.000n {vdd*1} 2075.000n {vdd*1} 2076.000n 0 2100.000n 0 2101.000n {vdd*1} 2125.000n {vdd*1} 2126.000n 0
++ 2150.000n 0 2151.000n {vdd*1} 2175.000n {vdd*1} 2176.000n 0 2200.000n 0 2201.000n {vdd*1} 2225.000n {vdd*1}
++ 2226.000n 0 2250.000n 0 2251.000n {vdd*1} 2275.000n {vdd*1} 2276.000n 0 7000.000n 0 7001.000n {vdd*1}
++ 7025.000n {vdd*1} 7026.000n 0 7050.000n 0 7051.000n {vdd*1} 7075.000n {vdd*1} 7076.000n 0 7100.000n 0
++ 7101.000n {vdd*1} 7125.000n {vdd*1} 7126.000n 0 7150.000n 0 7151.000n {vdd*1} 7175.000n {vdd*1} 7176.000n 0
++ 7200.000n 0 7201.000n {vdd*1} 7225.000n {vdd*1} 7226.000n 0 7250.000n 0 7251.000n {vdd*1} 7275.000n {vdd*1}
++ 7276.000n 0 10200.000n 0 10201.000n {vdd*1} 10225.000n {vdd*1} 10226.000n 0 10250.000n 0 10251.000n {vdd*1}
++ 10275.000n {vdd*1} 10276.000n 0 10300.000n 0 10301.000n {vdd*1} 10325.000n {vdd*1} 10326.000n 0
++ 10350.000n 0 10351.000n {vdd*1} 10375.000n {vdd*1} 10376.000n 0 10400.000n 0 10401.000n {vdd*1}
++ 10425.000n {vdd*1} 10426.000n 0 10450.000n 0 10451.000n {vdd*1} 10475.000n {vdd*1} 10476.000n 0
++ 13400.000n 0 13401.000n {vdd*1} 13425.000n {vdd*1} 13426.000n 0 13450.000n 0 13451.000n {vdd*1}
++ 13475.000n {vdd*1} 13476.000n 0 13500.000n 0 13501.000n {vdd*1} 13525.000n {vdd*1} 13526.000n 0
++ 13550.000n 0 13551.000n {vdd*1} 13575.000n {vdd*1} 13576.000n 0 13600.000n 0 13601.000n {vdd*1}
++ 13625.000n {vdd*1} 13626.000n 0 13650.000n 0 13651.000n {vdd*1} 13675.000n {vdd*1} 13676.000n 0
++ 16600.000n 0 16601.000n {vdd*1} 16625.000n {vdd*1} 16626.000n 0 16650.000n 0 16651.000n {vdd*1}
++ 16675.000n {vdd*1} 16676.000n 0 16700.000n 0 16701.000n {vdd*1} 16725.000n {vdd*1} 16726.000n 0
++ 16750.000n 0 16751.000n {vdd*1} 16775.000n {vdd*1} 16776.000n 0 16800.000n 0 16801.000n {vdd*1}
++ 16825.000n {vdd*1} 16826.000n 0 16850.000n 0 16851.000n {vdd*1} 16875.000n {vdd*1} 16876.000n 0
++ 19800.000n 0 19801.000n {vdd*1} 19825.000n {vdd*1} 19826.000n 0 19850.000n 0 19851.000n {vdd*1}
++ 19875.000n {vdd*1} 19876.000n 0 19900.000n 0 19901.000n {vdd*1} 19925.000n {vdd*1} 19926.000n 0
++ 19950.000n 0 19951.000n {vdd*1} 19975.000n {vdd*1} 19976.000n 0 20000.000n 0 20001.000n {vdd*1}
++ 20025.000n {vdd*1} 20026.000n 0 20050.000n 0 20051.000n {vdd*1} 20075.000n {vdd*1} 20076.000n 0
++ 23000.000n 0 23001.000n {vdd*1} 23025.000n {vdd*1} 23026.000n 0 23050.000n 0 23051.000n {vdd*1}
++ 23075.000n {vdd*1} 23076.000n 0 23100.000n 0 23101.000n {vdd*1} 23125.000n {vdd*1} 23126.000n 0
++ 23150.000n 0 23151.000n {vdd*1} 23175.000n {vdd*1} 23176.000n 0 23200.000n 0 23201.000n {vdd*1}
++ 23225.000n {vdd*1} 23226.000n 0 23250.000n 0 23251.000n {vdd*1} 23275.000n {vdd*1} 23276.000n 0
++ 26200.000n 0 26201.000n {vdd*1} 26225.000n {vdd*1} 26226.000n 0 26250.000n 0 26251.000n {vdd*1}
++ 26275.000n {vdd*1} 26276.000n 0 26300.000n 0 26301.000n {vdd*1} 26325.000n {vdd*1} 26326.000n 0
++ 26350.000n 0 26351.000n {vdd*1} 26375.000n {vdd*1} 26376.000n 0 26400.000n 0 26401.000n {vdd*1}
++ 26425.000n {vdd*1} 26426.000n 0 26450.000n 0 26451.000n {vdd*1} 26475.000n {vdd*1} 26476.000n 0)
 rclk clk_drv clk 1k
 
 * trim pins, code 16
@@ -113,6 +89,8 @@ xdut in_p in_n out_p out_n band1 band0 t4 t3 t2 t1 t0 clk rst_n vdd vss filter
 .include ../cells/cccii_bank.spice
 
 .save v(out_p) v(out_n) v(in_p) v(in_n) v(vdd) v(band1) v(band0) v(xdut.en2) v(xdut.en1) v(xdut.en0)
+
+.option klu
 
 .control
 set num_threads=1
