@@ -24,9 +24,12 @@ xclp lpc_p lpc_n cap_cmim w=25.31u l=25.31u
 xrlp lp_p lpc_p vss rppd w=1u l=11.9u b=0 m=1
 xrln lp_n lpc_n vss rppd w=1u l=11.9u b=0 m=1
 
-* tied X nodes held down for the follower loops
-xcxf xfb vss cap_cmim w=18.20u l=18.20u
-xcxi xin vss cap_cmim w=18.20u l=18.20u
+* tied X nodes held down for the follower loops, each through a series resistor whose zero
+* below the loops' crossing keeps their phase margin in the 12 MHz band
+xcxf xfbr vss cap_cmim w=22.3u l=22.3u
+xrxf xfb xfbr vss rppd w=1u l=5.5u b=0 m=1
+xcxi xinr vss cap_cmim w=22.3u l=22.3u
+xrxi xin xinr vss rppd w=1u l=5.5u b=0 m=1
 
 * cascode gate lines
 xcas vbn vbp vcm vcasn vcasp vdd vss cascode_bias

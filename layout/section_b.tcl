@@ -828,6 +828,38 @@ proc bottom_tab {x net} {
     rise $x $tab_y $net
 }
 
+# A resistor at x with its top 2 um below the band: its top pad rises to the track of net, and
+# its bottom pad is stacked up to metal low for the caller's plate, at the y it returns.
+proc lead_resistor {device x net low} {
+    global cell
+    upvar pins pins track_y track_y band_bottom band_bottom
+    lassign [dict get $cell($device) outline] x1 y1 x2 y2
+    set resistor_y [expr {$band_bottom - 2.0 - $y2}]
+    box [q $x]um [q $resistor_y]um [q $x]um [q $resistor_y]um
+    getcell $device child 0 0
+    lassign [dict get $cell($device) top] px1 py1 px2 py2
+    set pad_y [expr {$resistor_y + ($py1 + $py2) / 2.0}]
+    stack $x $pad_y m6
+    rise $x $pad_y $net
+    lassign [dict get $cell($device) bottom] px1 py1 px2 py2
+    set low_y [expr {$resistor_y + ($py1 + $py2) / 2.0}]
+    stack $x $low_y $low
+    return $low_y
+}
+
+# A tied X capacitor at x_centre behind its series resistor at resistor_x: the resistor rises to
+# net, its other pad joins the top plate on topmetal1, and the bottom plate goes to vss at tab_x.
+proc tied_capacitor {capacitor x_centre resistor resistor_x net tab_x} {
+    global cell
+    upvar pins pins track_y track_y band_bottom band_bottom
+    capacitor $capacitor $x_centre
+    lassign [dict get $cell($capacitor) top] tx1 ty1 tx2 ty2
+    set low_y [lead_resistor $resistor $resistor_x $net m6]
+    set plate_x [expr {$resistor_x > $x_centre ? $x_centre + $tx2 - 1.0 : $x_centre + $tx1 + 1.0}]
+    hwire m6 $resistor_x $plate_x $low_y 2.0
+    bottom_tab $tab_x vss
+}
+
 # Where a trunk must reach: the caller's reach gets y for the trunk of net on a side
 proc reach {net side y} {
     upvar reach reach
@@ -843,6 +875,8 @@ proc draw_core {name with_cmfb} {
     set cxf [device c {*}[passive xcxf]]
     set cxi [device c {*}[passive xcxi]]
     set rlp [device r {*}[passive xrlp]]
+    set rxf [device r {*}[passive xrxf]]
+    set rxi [device r {*}[passive xrxi]]
     load $name -quiet
     set reach [dict create]
 
@@ -919,34 +953,23 @@ proc draw_core {name with_cmfb} {
     capacitor $cbp $offset
     rise 6 [expr {$band_bottom - 1.5}] bp_n
     bottom_tab 10 bp_p
-    capacitor $cxf -88
-    rise -86 [expr {$band_bottom - 1.5}] xfb
-    bottom_tab -94 vss
-    capacitor $cxi 56
-    rise 50 [expr {$band_bottom - 1.5}] xin
-    bottom_tab 62 vss
+
+    # tied X capacitors, their series resistors on the inner side
+    tied_capacitor $cxf -92 $rxf -78 xfb -94
+    tied_capacitor $cxi 60 $rxi 46 xin 62
 
     # C_LP between its lead resistors: lp_p through R_LP to the top plate, lp_n through R_LN
     # to the bottom plate
-    set clp_y [capacitor $clp 88]
+    set clp_x 92
+    capacitor $clp $clp_x
     lassign [dict get $cell($clp) top] tx1 ty1 tx2 ty2
     lassign [dict get $cell($clp) bottom] bx1 by1 bx2 by2
-    lassign [dict get $cell($rlp) outline] x1 y1 x2 y2
-    set resistor_y [expr {$band_bottom - 2.0 - $y2}]
-    foreach x {70 106} net {lp_p lp_n} {
-        box [q $x]um [q $resistor_y]um [q $x]um [q $resistor_y]um
-        getcell $rlp child 0 0
-        lassign [dict get $cell($rlp) top] px1 py1 px2 py2
-        set pad_y [expr {$resistor_y + ($py1 + $py2) / 2.0}]
-        stack $x $pad_y m6
-        rise $x $pad_y $net
-    }
-    lassign [dict get $cell($rlp) bottom] px1 py1 px2 py2
-    set low_y [expr {$resistor_y + ($py1 + $py2) / 2.0}]
-    stack 70 $low_y m6
-    hwire m6 70 [expr {88 + $tx1 + 1.0}] $low_y 2.0
-    stack 106 $low_y m5
-    hwire m5 [expr {88 + $bx2 - 1.0}] 106 $low_y 0.8
+    set left [expr {$clp_x - 18}]
+    set right [expr {$clp_x + 18}]
+    set low_y [lead_resistor $rlp $left lp_p m6]
+    hwire m6 $left [expr {$clp_x + $tx1 + 1.0}] $low_y 2.0
+    lead_resistor $rlp $right lp_n m5
+    hwire m5 [expr {$clp_x + $bx2 - 1.0}] $right $low_y 0.8
 
     # cascode bias under the trunks of its nets, which come down onto its metal5 lines
     set cascode_x [expr {-43.0 - [dict get $block(cascode_b) width]}]
