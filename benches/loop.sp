@@ -1,6 +1,7 @@
 * Constant-gm bias loop: loop gain by two injections at the amplifier output, both sections as the tail load, every band
 
 .param band=0 trim_code=16
+.include lib/tap_code.spi
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -12,11 +13,11 @@ ven0 en0_drv 0 {band==1 ? vdd : 0}
 ren2 en2_drv en2 1k
 ren1 en1_drv en1 1k
 ren0 en0_drv en0 1k
-vt4 t4 0 {vdd*floor(trim_code/16)}
-vt3 t3 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
-vt2 t2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
-vt1 t1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-vt0 t0 0 {vdd*(trim_code-2*floor(trim_code/2))}
+vt4 t4 0 {vdd*floor(tap_code/16)}
+vt3 t3 0 {vdd*(floor(tap_code/8)-2*floor(tap_code/16))}
+vt2 t2 0 {vdd*(floor(tap_code/4)-2*floor(tap_code/8))}
+vt1 t1 0 {vdd*(floor(tap_code/2)-2*floor(tap_code/4))}
+vt0 t0 0 {vdd*(tap_code-2*floor(tap_code/2))}
 
 * loop opened between the amplifier (drive) and the tail line (vbn)
 xbias drive vbn vbp vcm t4 t3 t2 t1 t0 vdd vss bias_core

@@ -5,9 +5,11 @@ usage: python3 benches/staging.py DECK [--bands 0,1,2,3] [--post SCRIPT]
 Newton fails on the whole channel from a handful of node sets, and the 80 us transient operating point stops
 at slow_cold, so the operating point is found in three steps, in the run folder ($SIGNOFF_DIR):
 
-1. the bias loop alone starts up from a 1 us supply ramp with 20 pF on its tail line (stage_bias);
+1. the bias loop alone starts up from a 1 us supply ramp with 20 pF on its tail line, in every band, because
+   the band sets the string's tap (stage_bias_band*);
 2. the rest of the deck runs an op with vbn, vbp and vcm held at the loop's voltages (stage_held); away
-   from 27 C, where that op fails, a DC sweep of the temperature from 27 C carries it to the deck's own;
+   from 27 C, where that op fails, a DC sweep of the temperature from 27 C carries it to the deck's own,
+   and where that fails too, the transient op runs again with 1 fF on every node;
 3. the deck itself runs from the union of both as node sets, one band at a time, where Newton converges.
 
 The deck keeps its own control section. A `foreach b` loop over the bands is unrolled into one run per band,
@@ -28,6 +30,7 @@ BIAS_LINES = ("vbn", "vbp", "vcm")
 # Newton, then gmin stepping; where both fail, a short transient operating point in place of source stepping,
 # which ran for half an hour at slow_cold. reset restores the default, so this follows every reset.
 FALLBACK = "optran 1 1 0 50n 20u 0"
+CSHUNT = "option cshunt=1e-15"
 
 # elements that the bias-loop stage keeps besides the loop: supplies, trim drivers and the tail probe
 KEEP = re.compile(r"(vdd|vss|vt\d|rt\d|vprobe|iprobe)$", re.I)
@@ -165,13 +168,44 @@ def channel_held(lines, folder, held):
     return result
 
 
+def bias_stage(folder, bias, band, own_nodesets, prefix):
+    """Node voltages of the bias loop alone after its start-up, in one band."""
+    # The start-up transient stops with "timestep too small" in a few mismatch samples, at the moment the
+    # kick lets go; a finer step, then a transient operating point of the loop alone, get past it.
+    name = f"stage_bias_band{band}"
+    for attempt, analysis in enumerate(("tran 20n 20u uic", "tran 2n 20u uic", "optran 0 0 0 100n 20u 0\nop")):
+        path = write_deck(folder, name, f"bias loop alone from its start-up, band {band}", bias,
+                          [analysis, f"wrnodev {name}.ic"])
+        try:
+            simulate(folder, path)
+            break
+        except StageError as error:
+            (folder / f"{name}_attempt{attempt}.log").write_text((folder / f"{name}.log").read_text())
+            failure = error
+    else:
+        raise failure
+    loop = node_voltages(folder / f"{name}.ic")
+
+    # The loop must have reached the design's bias voltages. The window of 250 mV takes in the corners and the
+    # trim codes, and still rejects the dead state (vbn near 0) and the latched one (vbn above 0.65 V).
+    for net in BIAS_LINES:
+        expected = [float(value) for line in own_nodesets
+                    for value in re.findall(rf"(?i)\bv\({re.escape(prefix + net)}\)\s*=\s*([\d.]+)", line)]
+        if not expected:
+            raise StageError(f"the deck sets no node set on {prefix}{net}")
+        if abs(float(loop[f"v({net})"]) - expected[0]) > 0.25:
+            raise StageError(f"band {band}: the bias loop alone reached {net} = {float(loop[f'v({net})']):.3f} V "
+                             f"after its start-up, against {expected[0]} V in the deck's node sets")
+    return loop
+
+
 def stage_nodesets(folder, lines, bands):
     """Node sets of the whole deck for every band."""
     own_nodesets = [line for line in lines if line.lower().startswith(".nodeset")]
     lines = [line for line in lines if not line.lower().startswith(".nodeset")]
     instance, prefix = bias_place(lines)
 
-    # 1. the bias loop alone, started up as on its own bench
+    # 1. the bias loop alone, started up as on its own bench, in every band: the band sets the string's tap
     bias = [".param trim_code=16"] if not any(re.search(r"(?i)\btrim_code\s*=", line) for line in lines) else []
     for line in lines:
         name = element(line)
@@ -185,38 +219,16 @@ def stage_nodesets(folder, lines, bands):
     else:
         bias.append(instance)
     bias.append("cstage_vbn vbn 0 20p")
-    # The start-up transient stops with "timestep too small" in a few mismatch samples, at the moment the
-    # kick lets go; a finer step, then a transient operating point of the loop alone, get past it.
-    for attempt, analysis in enumerate(("tran 20n 20u uic", "tran 2n 20u uic", "optran 0 0 0 100n 20u 0\nop")):
-        path = write_deck(folder, "stage_bias", "bias loop alone from its start-up", bias,
-                          [analysis, "wrnodev stage_bias.ic"])
-        try:
-            simulate(folder, path)
-            break
-        except StageError as error:
-            (folder / f"stage_bias_attempt{attempt}.log").write_text((folder / "stage_bias.log").read_text())
-            failure = error
-    else:
-        raise failure
-    loop = node_voltages(folder / "stage_bias.ic")
-
-    # The loop must have reached the design's bias voltages. The window of 250 mV takes in the corners and the
-    # trim codes, and still rejects the dead state (vbn near 0) and the latched one (vbn above 0.65 V).
-    for net in BIAS_LINES:
-        expected = [float(value) for line in own_nodesets
-                    for value in re.findall(rf"(?i)\bv\({re.escape(prefix + net)}\)\s*=\s*([\d.]+)", line)]
-        if not expected:
-            raise StageError(f"the deck sets no node set on {prefix}{net}")
-        if abs(float(loop[f"v({net})"]) - expected[0]) > 0.25:
-            raise StageError(f"the bias loop alone reached {net} = {float(loop[f'v({net})']):.3f} V after its "
-                             f"start-up, against {expected[0]} V in the deck's node sets")
+    has_band = any(re.match(r"(?i)\.param\b.*\bband\s*=", line) for line in lines)
+    loops = {band: bias_stage(folder, with_band(bias, band) if has_band else bias, band, own_nodesets, prefix)
+             for band in bands}
 
     # 2. the rest with the bias lines held
     if instance is None:
-        held = [f"vstage_{net} {net} vss {loop[f'v({net})']}" for net in BIAS_LINES]
+        held = [f"vstage_{net} {net} vss {{stage_{net}}}" for net in BIAS_LINES]
         rest = channel_held(lines, folder, held)
     else:
-        held = [f"vstage_{net} {net} 0 {loop[f'v({net})']}" for net in BIAS_LINES]
+        held = [f"vstage_{net} {net} 0 {{stage_{net}}}" for net in BIAS_LINES]
         rest = [line for line in lines if element(line) != "xbias"] + held
         # KLU refuses a node set on a net that only the removed loop touched
         gone = {net.lower() for net in instance.split()[1:-1]} - {*BIAS_LINES, "vdd", "vss"}
@@ -228,14 +240,23 @@ def stage_nodesets(folder, lines, bands):
     # Each band in a run of its own, so that an op that fails can be tried again another way: Newton and
     # gmin stepping with a 20 us transient behind them, then, away from 27 C, a sweep of the temperature
     # from 27 C, where the held op converges, to the deck's own.
-    has_band = any(re.match(r"(?i)\.param\b.*\bband\s*=", line) for line in lines)
     held_lines = rest + own_nodesets
     temperature = deck_temperature(held_lines)
     methods = [[FALLBACK, "op"]]
     if temperature != 27:
         methods.append([FALLBACK, f"dc temp 27 {temperature:g} {(temperature - 27) / 8:g}"])
+    # The transient op of some mismatch samples stops with "timestep too small"; 1 fF from every node to
+    # ground carries it through and leaves the DC solution as it is.
+    methods.append([CSHUNT, FALLBACK, "op"])
+    # A node that a source holds against ground needs no node set, and KLU refuses one on a node that
+    # nothing else touches.
+    held_nodes = {f"v({node.lower()})" for line in lines if (element(line) or "").startswith("v")
+                  for node in line.split()[1:3] if "0" in line.split()[1:3] and node != "0"}
+
     for band in bands:
         band_lines = with_band(held_lines, band) if has_band else held_lines
+        band_lines = [" ".join([".param"] + [f"stage_{net}={loops[band][f'v({net})']}" for net in BIAS_LINES]),
+                      *band_lines]
         for attempt, method in enumerate(methods):
             path = write_deck(folder, f"stage_held_band{band}", f"the deck with its bias lines held, band {band}",
                               band_lines, method + [f"wrnodev stage_band{band}.ic"])
@@ -247,22 +268,16 @@ def stage_nodesets(folder, lines, bands):
                 failure = error
         else:
             raise failure
-
-    # A node that a source holds against ground needs no node set, and KLU refuses one on a node that
-    # nothing else touches.
-    held_nodes = {f"v({node.lower()})" for line in lines if (element(line) or "").startswith("v")
-                  for node in line.split()[1:3] if "0" in line.split()[1:3] and node != "0"}
     bias_nodes = {f"v({prefix}{net})" for net in BIAS_LINES}
-    loop_nodes = {}
-    for node, value in loop.items():
-        name = node[2:-1]
-        if name in ("vdd", "vss") or re.fullmatch(r"t\d", name) or name.startswith("stage"):
-            continue
-        if name in BIAS_LINES or name.startswith("xbias."):
-            loop_nodes[f"v({prefix}{name})"] = value
     nodesets = {}
     for band in bands:
-        voltages = dict(loop_nodes)
+        voltages = {}
+        for node, value in loops[band].items():
+            name = node[2:-1]
+            if name in ("vdd", "vss") or re.fullmatch(r"t\d", name) or name.startswith("stage"):
+                continue
+            if name in BIAS_LINES or name.startswith("xbias."):
+                voltages[f"v({prefix}{name})"] = value
         voltages.update((node, value) for node, value in node_voltages(folder / f"stage_band{band}.ic").items()
                         if node not in bias_nodes and "vstage" not in node)
         nodesets[band] = [f".nodeset {node}={value}" for node, value in voltages.items() if node not in held_nodes]

@@ -1,8 +1,7 @@
-"""Opens the follower loops of benches/tied_x.sp at the pair gates, runs the deck and prints every loop's margins.
+"""Opens the follower loops of benches/tied_x.sp at the pair gates, runs two injections at each break and prints every loop's margins.
 
 Runs as a command bench. ngspice cannot split a net inside a subcircuit, so this script writes clones of the
 subcircuits on the way down to each opened net, with the gates on that net moved to a port of their own.
-The deck finds each band's operating point once, and the injections of that band start from every node of it.
 """
 
 import os
@@ -13,8 +12,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure import stability, wrdata
-from cmfb_post import logical_lines, node_voltages, simulate, with_band, write_deck  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import staging  # noqa: E402
+from measure import stability, wrdata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "tied_x.sp"
@@ -28,14 +28,12 @@ FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 
 # printed in this order in every band
 LOOPS = {"afb": "section A feedback pair X", "ain": "section A input pair X",
-         "bfb": "section B feedback pair X", "bin": "section B input pair X", "rep": "replica X port"}
+         "bfb": "section B feedback pair X", "bin": "section B input pair X", "rep": "replica X port, vbn held"}
 
 # The section loops pass through the sections' own resonance and common-mode loops below a few MHz, where
-# their phase turns by up to a turn, so each margin is read at the crossing modulo one turn.
-# Below about 3 MHz, ten times the bias loop's unity-gain frequency, the replica's gate break also carries the
-# bias loop itself, which reads as positive feedback there. Above it the replica's X loop has no unity crossing
-# at all with its damper, so its peak gain up there is printed in place of a phase margin.
-BIAS_LOOP_LIMIT_HZ = 3e6
+# their phase turns by up to a turn, so each margin is read at the crossing modulo one turn. The replica's
+# loop is measured with vbn held at AC ground (the deck's chold), so it is its follower loop alone and is
+# read as a plain loop.
 
 
 class NetlistError(Exception):
@@ -58,7 +56,7 @@ class Netlist:
         self.subckts = {}
         for text in texts:
             current = None
-            for line in logical_lines(text):
+            for line in staging.logical_lines(text):
                 words = line.split()
                 if not words or line.startswith("*"):
                     continue
@@ -67,7 +65,9 @@ class Netlist:
                     ports = [word.lower() for word in words[2:] if "=" not in word]
                     defaults = " ".join(word for word in words[2:] if "=" in word)
                     current = {"ports": ports, "defaults": defaults, "body": []}
-                    self.subckts[words[1].lower()] = current
+                    # ngspice keeps the first definition, so the extracted section B in the run's netlist
+                    # stands in for the schematic one that the deck includes after it
+                    self.subckts.setdefault(words[1].lower(), current)
                 elif keyword == ".ends":
                     current = None
                 elif current is not None:
@@ -182,61 +182,72 @@ class Netlist:
         self.clones[clone] = {"ports": ports, "defaults": subckt["defaults"], "body": body}
         return clone, added, references
 
+    def net_name(self, name, path, net):
+        """ngspice's name of net in the instance at path below subcircuit name: a port's position, else a dotted name."""
+        if path:
+            found = [(nodes, model) for _, (instance, nodes, model, _) in self.instances(name) if instance.lower() == path[0]]
+            if len(found) != 1:
+                raise NetlistError(f"no instance {path[0]} in {name}")
+            nodes, model = found[0]
+            inner = self.net_name(model, path[1:], net)
+            if isinstance(inner, str):
+                return f"{path[0]}.{inner}"
+            net = nodes[inner]
+        ports = self.subckts[name]["ports"]
+        return ports.index(net) if net in ports else net
+
     def clone_text(self):
         return "\n\n".join(
             "\n".join([f".subckt {name} {' '.join(clone['ports'])} {clone['defaults']}".rstrip(), *clone["body"], ".ends"])
             for name, clone in self.clones.items())
 
 
-def opened_circuit(deck_text, netlist):
-    """The deck after its title, with its *@open lines done, its includes made absolute and the clones added."""
-    top = logical_lines(deck_text)
-    opens = {}
-    for line in top:
+def read_opens(lines):
+    """The deck's *@open lines as (instance, path below it, net, node side, gate side)."""
+    opens = []
+    for line in lines:
         if line.lower().startswith("*@open"):
-            path, net, node, gate = line.split()[1:]
-            instance, *rest = path.lower().split(".")
-            opens.setdefault(instance, []).append((len(sum(opens.values(), [])), rest, net.lower(), node, gate))
+            path, net, node, gate = line.lower().split()[1:]
+            instance, *rest = path.split(".")
+            opens.append((instance, rest, net, node, gate))
     if not opens:
         raise NetlistError("the deck opens no loop")
+    return opens
 
-    body = []
-    for line in top[1:]:
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            line = f".include {(DECK.parent / words[1]).resolve()}"
-        elif words and words[0].lower() in opens:
+
+def opened_circuit(lines, netlist, opens):
+    """The circuit lines with every open done, and for each opened net its closed name and its two sides."""
+    items = {}
+    for key, (instance, rest, net, node, gate) in enumerate(opens):
+        items.setdefault(instance, []).append((key, rest, net, node, gate))
+
+    result = []
+    renames = {}
+    for line in lines:
+        if staging.element(line) in items:
             name, nodes, model, parameters = split_instance(line)
-            items = opens.pop(name.lower())
-            clone, added, references = netlist.open_level(model, [(key, rest, net) for key, rest, net, _, _ in items])
+            here = items.pop(name.lower())
+            clone, added, references = netlist.open_level(model, [(key, rest, net) for key, rest, net, _, _ in here])
             names = {}
-            for key, _, _, node, gate in items:
+            for key, rest, net, node, gate in here:
                 for reference, outside in zip(references[key], (node, gate)):
                     if reference[0] != "new":
                         raise NetlistError(f"the {outside} side of an opened net is already a port of {name}")
                     names[reference[1]] = outside
+                inner = netlist.net_name(model, rest, net)
+                closed = f"{name.lower()}.{inner}" if isinstance(inner, str) else nodes[inner]
+                renames[f"v({closed})"] = (f"v({node})", f"v({gate})")
             line = join_instance(name, nodes + [names[port] for port in added], clone, parameters)
-        body.append(line)
-    if opens:
-        raise NetlistError(f"no top-level instance {', '.join(opens)}")
-
-    end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
-    return [*body[:end], "", netlist.clone_text()]
+        result.append(line)
+    if items:
+        raise NetlistError(f"no top-level instance {', '.join(items)}")
+    return result, renames
 
 
-def without_control(lines):
-    """The circuit lines without the control section and the deck's own node sets."""
-    result = []
-    in_control = False
-    for line in lines:
-        keyword = line.split()[0].lower() if line.split() else ""
-        if keyword == ".control":
-            in_control = True
-        elif keyword == ".endc":
-            in_control = False
-        elif not in_control and keyword != ".nodeset":
-            result.append(line)
-    return result
+def closed_circuit(lines, opens):
+    """The circuit without the probes and injections, which alone touch the opened sides."""
+    sides = {side for *_, node, gate in opens for side in (node, gate)}
+    return [line for line in lines if not (staging.element(line) and sides & set(line.lower().split()[1:]))]
 
 
 def held_nodes(lines):
@@ -249,25 +260,35 @@ def held_nodes(lines):
     return held
 
 
-def run_injections(folder, circuit):
-    lines = without_control(circuit)
-    held = held_nodes(lines)
-    for band in BANDS:
-        voltages = node_voltages(folder / f"tied_x_op{band}.ic")
-        nodesets = [f".nodeset {node}={value}" for node, value in voltages.items() if node not in held]
-        control = []
-        for loop in LOOPS:
-            control += [f"alter vp{loop} acmag = 1", SWEEP,
-                        f"wrdata tied_x_{band}_{loop}_series.txt v(g{loop}) i(vp{loop})", f"alter vp{loop} acmag = 0",
-                        f"alter ii{loop} acmag = 1", SWEEP,
-                        f"wrdata tied_x_{band}_{loop}_shunt.txt v(g{loop}) i(vp{loop})", f"alter ii{loop} acmag = 0"]
-        path = write_deck(folder, f"tied_x_band{band}", f"tied X follower loops, band {band}",
-                          with_band(lines, band) + nodesets, control)
-        simulate(folder, path)
-        fallback = [line for line in path.with_suffix(".log").read_text().splitlines() if FALLBACK.search(line)]
-        if fallback:
-            raise SystemExit(f"tied_x: band {band}: the injections did not start from the written operating point "
-                             f"({fallback[0].strip()}); see {path.stem}.log")
+def operating_point(folder, circuit, band, nodesets):
+    """The opened circuit's operating point in one band, from the staged node sets, written out."""
+    path = staging.write_deck(folder, f"tied_x_op_band{band}", f"tied X operating point, band {band}",
+                              staging.with_band(circuit, band) + nodesets,
+                              [staging.FALLBACK, "op", f"wrnodev tied_x_op{band}.ic"])
+    staging.simulate(folder, path)
+    return staging.node_voltages(folder / f"tied_x_op{band}.ic")
+
+
+def run_injections(folder, circuit, band, voltages):
+    held = held_nodes(circuit)
+    nodesets = [f".nodeset {node}={value}" for node, value in voltages.items() if node not in held]
+    control = []
+    for loop in LOOPS:
+        if loop == "rep":
+            control.append("alter chold = 1")
+        control += [f"alter vp{loop} acmag = 1", SWEEP,
+                    f"wrdata tied_x_{band}_{loop}_series.txt v(g{loop}) i(vp{loop})", f"alter vp{loop} acmag = 0",
+                    f"alter ii{loop} acmag = 1", SWEEP,
+                    f"wrdata tied_x_{band}_{loop}_shunt.txt v(g{loop}) i(vp{loop})", f"alter ii{loop} acmag = 0"]
+        if loop == "rep":
+            control.append("alter chold = 1e-18")
+    path = staging.write_deck(folder, f"tied_x_band{band}", f"tied X follower loops, band {band}",
+                              staging.with_band(circuit, band) + nodesets, control)
+    staging.simulate(folder, path)
+    fallback = [line for line in path.with_suffix(".log").read_text().splitlines() if FALLBACK.search(line)]
+    if fallback:
+        raise SystemExit(f"tied_x: band {band}: the injections did not start from the written operating point "
+                         f"({fallback[0].strip()}); see {path.stem}.log")
 
 
 def loop_gains(folder, band, loop):
@@ -286,30 +307,31 @@ def margins(folder):
     for band in range(4):
         for loop in LOOPS:
             freq, gain = loop_gains(folder, band, loop)
-            if loop == "rep":
-                fast = freq >= BIAS_LOOP_LIMIT_HZ
-                peak_db = 20 * np.log10(np.abs(gain[fast]).max())
-                if peak_db >= 0:
-                    raise SystemExit(f"tied_x: band {band}: the replica's X loop reaches {peak_db:.1f} dB above "
-                                     f"{BIAS_LOOP_LIMIT_HZ / 1e6:g} MHz, so it has a crossing of its own to judge")
-                print(f"replica_x_peak_gain_db = {peak_db:.1f}")
-                continue
-            margin, crossing = stability.phase_margin(freq, gain, wrap=True)
+            margin, crossing = stability.phase_margin(freq, gain, wrap=loop != "rep")
             print(f"phase_margin_deg = {margin:.1f}")
             print(f"unity_mhz = {crossing / 1e6:.1f}")
 
 
 def main(folder):
-    text = DECK.read_text()
-    hierarchy = [(DECK.parent / line.split()[1]).resolve().read_text() for line in text.splitlines()
-                 if line.lower().startswith(".include")]
+    lines, _ = staging.split_deck(DECK)
+    lines = staging.with_parameters(lines, os.environ)
+    hierarchy = [pathlib.Path(line.split()[1]).read_text() for line in lines if line.lower().startswith(".include")]
     netlist = Netlist([pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), *hierarchy])
-    circuit = opened_circuit(text, netlist)
-    deck = folder / "tied_x_opened.sp"
-    deck.write_text("\n".join([text.splitlines()[0], f".include {os.environ['SIGNOFF_HEADER']}",
-                               f".include {os.environ['SIGNOFF_NETLIST']}", *circuit, "", ".end", ""]))
-    simulate(folder, deck)
-    run_injections(folder, circuit)
+    opens = read_opens(lines)
+    circuit, renames = opened_circuit(lines, netlist, opens)
+    clones = folder / "tied_x_clones.spice"
+    clones.write_text(netlist.clone_text() + "\n")
+    circuit.append(f".include {clones}")
+
+    # The probes are 0 V at DC, so the closed circuit's operating point is the opened one's, with each
+    # opened net's voltage on both its sides.
+    _, staged = staging.stage_nodesets(folder, closed_circuit(lines, opens), BANDS)
+    for band in BANDS:
+        nodesets = []
+        for line in staged[band]:
+            node, value = line.split()[1].split("=")
+            nodesets += [f".nodeset {side}={value}" for side in renames.get(node, (node,))]
+        run_injections(folder, circuit, band, operating_point(folder, circuit, band, nodesets))
     margins(folder)
 
 

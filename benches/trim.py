@@ -50,7 +50,6 @@ def channel_deck(code, temperature, name):
 .include {ROOT / 'benches/lib/channel_drive.spi'}
 vsig sig 0 dc 0 ac 1
 {includes}
-.param trim_code={code}
 .temp {temperature}
 .control
 foreach b 0 1 2 3
@@ -65,12 +64,22 @@ end
 """
 
 
+def with_code(lines, code):
+    """The deck's lines with its .param trim_code set to code."""
+    result = [re.sub(r"(?i)(\btrim_code\s*=\s*)\d+", rf"\g<1>{code}", line) if line.lower().startswith(".param")
+              else line for line in lines]
+    if not any(re.search(rf"(?i)\btrim_code\s*=\s*{code}\b", line) for line in result if line.lower().startswith(".param")):
+        raise SystemExit("trim: the deck has no .param trim_code to set")
+    return result
+
+
 def channel_f0(folder, code, temperature):
     """f0 of the four bands at one code and temperature, in Hz."""
     name = f"code{code}_t{temperature}".replace("-", "m")
     deck = folder / f"{name}_deck.sp"
     deck.write_text(channel_deck(code, temperature, name))
     lines, control = staging.split_deck(deck)
+    lines = with_code(lines, code)
     lines, nodesets = staging.stage_nodesets(folder, lines, BANDS)
     for band in BANDS:
         path = staging.write_deck(folder, f"{name}_b{band}", f"trim evaluation, code {code}, {temperature} C, band {band}",
@@ -130,20 +139,43 @@ def proxy_gm(folder, codes):
     return dict(zip(codes, values))
 
 
-def worst_error(calibration, scale):
-    return max(abs(f0 * scale / nominal - 1) for f0, nominal in zip(calibration, NOMINAL_HZ))
+def tap_offsets():
+    """The band controller's tap offset of each band, read from its source, which the channel decks copy."""
+    text = (ROOT / "rtl" / "band_control.sv").read_text()
+    found = dict(re.findall(r"TapOffsetBand(\d)\s*=\s*5'd(\d+)", text))
+    if sorted(found) != [str(band) for band in BANDS]:
+        raise SystemExit("trim: rtl/band_control.sv does not give a tap offset for every band")
+    return [int(found[str(band)]) for band in BANDS]
+
+
+def tap(code, band, offsets):
+    """The string's tap in one band at a code on the trim pins."""
+    return min(code + offsets[band], CODES[-1])
+
+
+def worst_error(calibration, scales):
+    return max(abs(f0 * scale / nominal - 1) for f0, scale, nominal in zip(calibration, scales, NOMINAL_HZ))
 
 
 def choose(folder, calibration):
     """Code with the smallest worst-band f0 error, f0 scaled from the calibration code by the unit gm.
 
-    The tap table places the pick; the proxy then measures the unit gm at the calibration code and at the
-    pick and its neighbours, and the pick is made again on the measured gm.
+    Each band runs at its own tap, the code plus the band's offset. The tap table places the pick; the proxy
+    then measures the unit gm at every band's tap at the calibration code and at the pick and its
+    neighbours, and the pick is made again on the measured gm.
     """
-    table = min(CODES, key=lambda code: worst_error(calibration, STEP ** (CALIBRATION_CODE - code)))
-    codes = sorted({CALIBRATION_CODE} | {code for code in range(table - 2, table + 3) if code in CODES})
-    gm = proxy_gm(folder, codes)
-    errors = {code: worst_error(calibration, gm[code] / gm[CALIBRATION_CODE]) for code in codes}
+    offsets = tap_offsets()
+
+    def table_scales(code):
+        return [STEP ** (tap(CALIBRATION_CODE, band, offsets) - tap(code, band, offsets)) for band in BANDS]
+
+    table = min(CODES, key=lambda code: worst_error(calibration, table_scales(code)))
+    codes = sorted({code for code in range(table - 2, table + 3) if code in CODES})
+    taps = sorted({tap(code, band, offsets) for code in [CALIBRATION_CODE, *codes] for band in BANDS})
+    gm = proxy_gm(folder, taps)
+    errors = {code: worst_error(calibration, [gm[tap(code, band, offsets)] / gm[tap(CALIBRATION_CODE, band, offsets)]
+                                              for band in BANDS])
+              for code in codes}
     return min(codes, key=errors.get), errors
 
 

@@ -204,6 +204,33 @@ on a flat netlist. The ac bench at tt reads gain 0.451 to 0.998 dB and f0 3.931 
 (``signoff sim`` on 74fd8c4's configuration), and takes 432 s of CPU, because each band's AC runs on the
 flat extraction with the default solver.
 
+The bands' f0 spread beats one trim code
+----------------------------------------
+
+The lead resistor raises f0 in the upper bands, and more so at fast_hot. On the ac bench at code 16
+(``signoff sim`` on a1046b5, extracted section B) f0 read 3.944, 5.996, 8.059 and 12.603 MHz at tt and
+4.975, 7.604, 10.268 and 16.372 MHz at fast_hot. One code moves f0 by about 2.1 %, so the 12 MHz band sat
+3.0 codes above the 4 MHz band at tt, 2.5 at slow_cold and 4.5 at fast_hot, and no single code could hold
+all four bands within 3 %. The band controller now adds an offset per band to the trim code before it drives
+the string's tap: 0, 1, 1 and 3 codes, held at code 31 (rtl/band_control.sv). The widest spread left is 1.5
+codes, at fast_hot. The staged benches start the bias loop once per band for the same reason, since the
+band now sets the tap.
+
+With the offsets (``signoff sim`` at tt on the offset change, before the tied X resistors below), the ac bench
+reads f0 3.944, 5.886, 7.906 and 11.859 MHz and gain 0.421 to 0.904 dB, and the trim bench picks code 15
+with a predicted worst error of 0.715 % and a measured worst of 2.877 % over -40 to 85 C. The cm_error and
+cmfb benches keep the tap at code 16 in every band, because their staging runs at band 0 only.
+
+Mismatch samples whose held op stops
+------------------------------------
+
+On the ac bench at tt, 5 of the 10 mismatch samples stopped in the held op of the staging with "timestep too
+small", four of them in band 1 (run on the offset change). Starting the failing band from the op of a band
+already solved did not help sample 2. A shunt of 1 fF from every node to ground carried sample 8 through,
+and is now the last attempt, since it leaves the DC solution as it is. Sample 2 still stops with it. We have
+not checked whether these are the samples whose common-mode correction runs out of range (the
+cm_error_mismatch row), where the held op may have no solution near vcm.
+
 CPU time per bench
 ------------------
 

@@ -4,12 +4,19 @@
 // (01 -> 10 seen as 11) away from the slices. The accepted code is decoded into
 // the slice enables in one register, so every enable moves on the same clock edge,
 // 3 to 4 clock periods after the pins. Reset loads the band 0 enables (3'b010).
+// The trim string's tap is the trim code plus a fixed offset of the band that the
+// enables select, held at code 31: the lead resistors with C_LP raise f0 with the
+// square of the band's frequency, and only one band runs at a time, so one code
+// serves every band. The tap moves with the enables and follows the static trim
+// pins without a clock.
 
 module band_control (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [1:0] band,
-    output logic [2:0] en
+    input  logic [4:0] trim,
+    output logic [2:0] en,
+    output logic [4:0] tap
 );
 
     // Slice enables, weights 4, 2 and 1 units
@@ -22,6 +29,14 @@ module band_control (
     logic [1:0] band_sync;
     logic [1:0] band_last;
     logic [2:0] en_next;
+    logic [4:0] tap_offset;
+    logic [5:0] tap_sum;
+
+    // Tap offset of each band, in codes of 2.1 % of gm (design notes, band offsets of the tap)
+    localparam logic [4:0] TapOffsetBand0 = 5'd0;
+    localparam logic [4:0] TapOffsetBand1 = 5'd1;
+    localparam logic [4:0] TapOffsetBand2 = 5'd1;
+    localparam logic [4:0] TapOffsetBand3 = 5'd3;
 
     // Pin synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -58,6 +73,18 @@ module band_control (
             en <= EnableBand0;
         else if (band_sync == band_last)
             en <= en_next;
+    end
+
+    // Trim tap: code plus the running band's offset, held at the string's last tap
+    always_comb begin
+        case (en)
+            EnableBand1: tap_offset = TapOffsetBand1;
+            EnableBand2: tap_offset = TapOffsetBand2;
+            EnableBand3: tap_offset = TapOffsetBand3;
+            default:     tap_offset = TapOffsetBand0;
+        endcase
+        tap_sum = {1'b0, trim} + {1'b0, tap_offset};
+        tap = tap_sum[5] ? 5'd31 : tap_sum[4:0];
     end
 
 endmodule

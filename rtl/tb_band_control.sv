@@ -10,7 +10,9 @@ module tb_band_control;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic [1:0] band = 2'd0;
+    logic [4:0] trim = 5'd16;
     wire  [2:0] en;
+    wire  [4:0] tap;
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -21,7 +23,9 @@ module tb_band_control;
         .clk  (clk),
         .rst_n(rst_n),
         .band (band),
-        .en   (en)
+        .trim (trim),
+        .en   (en),
+        .tap  (tap)
     );
 
     always #(ClockPeriod / 2.0) clk = ~clk;
@@ -34,6 +38,40 @@ module tb_band_control;
             default: return 3'b110;
         endcase
     endfunction
+
+    // Tap offset of each band, typed from the design notes' table, not from the design
+    function automatic int tap_offset(input logic [1:0] code);
+        case (code)
+            2'd0:    return 0;
+            2'd1:    return 1;
+            2'd2:    return 1;
+            default: return 3;
+        endcase
+    endfunction
+
+    function automatic logic [4:0] expected_tap(input logic [1:0] code, input int trim_code);
+        int sum = trim_code + tap_offset(code);
+        return (sum > 31) ? 5'd31 : sum[4:0];
+    endfunction
+
+    // Every trim code in one band, the tap read half a clock after the pins move
+    task automatic check_taps(input logic [1:0] code);
+        band = code;
+        repeat (LatencyClocks + 2) @(posedge clk);
+        for (int t = 0; t < 32; t++) begin
+            trim = t[4:0];
+            #(ClockPeriod / 2.0);
+            if ($isunknown(tap)) begin
+                unknown_outputs++;
+                $display("%t: band %0d, trim %0d: tap = %b is unknown", $realtime, code, t, tap);
+            end else if (tap !== expected_tap(code, t)) begin
+                failures++;
+                $display("%t: band %0d, trim %0d: tap = %0d, not %0d", $realtime, code, t, tap,
+                         expected_tap(code, t));
+            end
+        end
+        trim = 5'd16;
+    endtask
 
     // Output monitor
     // Every settled value of en must be the old or the new band's code, and each
@@ -196,6 +234,20 @@ module tb_band_control;
             failures++;
             $display("%t: en = %b after reset with band 3 on the pins", $realtime, en);
         end
+
+        // The tap at every trim code in every band, then in reset
+        for (int code = 0; code < 4; code++)
+            check_taps(code[1:0]);
+        band = 2'd3;
+        trim = 5'd30;
+        rst_n = 1'b0;
+        #1;
+        if (tap !== 5'd30) begin
+            failures++;
+            $display("%t: tap = %0d in reset with trim 30, not the band 0 tap 30", $realtime, tap);
+        end
+        @(negedge clk) rst_n = 1'b1;
+        trim = 5'd16;
 
         $display("cases = %0d, with an intermediate code at a clock edge = %0d", cases,
                  straddled_cases);

@@ -1,6 +1,7 @@
 * Drive and load of the analog channel: supply, source, output load, enables and trim
 
 .param noisy_source=1 source_cm=0.6 band=0 trim_code=16
+.include tap_code.spi
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -23,11 +24,11 @@ ven0 en0_drv 0 {band==1 ? vdd : 0}
 ren2 en2_drv en2 1k
 ren1 en1_drv en1 1k
 ren0 en0_drv en0 1k
-vt4 t4_drv 0 {vdd*floor(trim_code/16)}
-vt3 t3_drv 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
-vt2 t2_drv 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
-vt1 t1_drv 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-vt0 t0_drv 0 {vdd*(trim_code-2*floor(trim_code/2))}
+vt4 t4_drv 0 {vdd*floor(tap_code/16)}
+vt3 t3_drv 0 {vdd*(floor(tap_code/8)-2*floor(tap_code/16))}
+vt2 t2_drv 0 {vdd*(floor(tap_code/4)-2*floor(tap_code/8))}
+vt1 t1_drv 0 {vdd*(floor(tap_code/2)-2*floor(tap_code/4))}
+vt0 t0_drv 0 {vdd*(tap_code-2*floor(tap_code/2))}
 rt4 t4_drv t4 1k
 rt3 t3_drv t3 1k
 rt2 t2_drv t2 1k
