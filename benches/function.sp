@@ -1,6 +1,6 @@
 * Whole filter from power-up: the controller steps through the four bands, a tone at each nominal f0
 
-.param trim_code=16 tone=10m t_reset=1.5u t_band1=8u t_band2=12.5u t_band3=17u t_stop=21u burst=0.6u
+.param trim_code=16 tone=10m t_reset=1.5u t_band1=9u t_band2=13.5u t_band3=18u t_stop=22u burst=0.6u
 
 * supply ramp from zero, 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -17,29 +17,29 @@ rb0 b0_drv band0 1k
 rb1 b1_drv band1 1k
 
 * 20 MHz clock, 12 cycles after each band change, 1 ns edges (points typed out by
-* benches/clock_pwl.py 12 8000 12500 17000)
-vclk clk_drv 0 pwl(0.000n 0 8000.000n 0 8001.000n {vdd*1} 8025.000n {vdd*1} 8026.000n 0 8050.000n 0 8051.000n {vdd*1} 8075.000n
-+ {vdd*1} 8076.000n 0 8100.000n 0 8101.000n {vdd*1} 8125.000n {vdd*1} 8126.000n 0 8150.000n 0 8151.000n {vdd*1}
-+ 8175.000n {vdd*1} 8176.000n 0 8200.000n 0 8201.000n {vdd*1} 8225.000n {vdd*1} 8226.000n 0 8250.000n 0
-+ 8251.000n {vdd*1} 8275.000n {vdd*1} 8276.000n 0 8300.000n 0 8301.000n {vdd*1} 8325.000n {vdd*1} 8326.000n 0
-+ 8350.000n 0 8351.000n {vdd*1} 8375.000n {vdd*1} 8376.000n 0 8400.000n 0 8401.000n {vdd*1} 8425.000n {vdd*1}
-+ 8426.000n 0 8450.000n 0 8451.000n {vdd*1} 8475.000n {vdd*1} 8476.000n 0 8500.000n 0 8501.000n {vdd*1}
-+ 8525.000n {vdd*1} 8526.000n 0 8550.000n 0 8551.000n {vdd*1} 8575.000n {vdd*1} 8576.000n 0 12500.000n 0
-+ 12501.000n {vdd*1} 12525.000n {vdd*1} 12526.000n 0 12550.000n 0 12551.000n {vdd*1} 12575.000n {vdd*1}
-+ 12576.000n 0 12600.000n 0 12601.000n {vdd*1} 12625.000n {vdd*1} 12626.000n 0 12650.000n 0 12651.000n {vdd*1}
-+ 12675.000n {vdd*1} 12676.000n 0 12700.000n 0 12701.000n {vdd*1} 12725.000n {vdd*1} 12726.000n 0 12750.000n 0
-+ 12751.000n {vdd*1} 12775.000n {vdd*1} 12776.000n 0 12800.000n 0 12801.000n {vdd*1} 12825.000n {vdd*1}
-+ 12826.000n 0 12850.000n 0 12851.000n {vdd*1} 12875.000n {vdd*1} 12876.000n 0 12900.000n 0 12901.000n {vdd*1}
-+ 12925.000n {vdd*1} 12926.000n 0 12950.000n 0 12951.000n {vdd*1} 12975.000n {vdd*1} 12976.000n 0 13000.000n 0
-+ 13001.000n {vdd*1} 13025.000n {vdd*1} 13026.000n 0 13050.000n 0 13051.000n {vdd*1} 13075.000n {vdd*1}
-+ 13076.000n 0 17000.000n 0 17001.000n {vdd*1} 17025.000n {vdd*1} 17026.000n 0 17050.000n 0 17051.000n {vdd*1}
-+ 17075.000n {vdd*1} 17076.000n 0 17100.000n 0 17101.000n {vdd*1} 17125.000n {vdd*1} 17126.000n 0 17150.000n 0
-+ 17151.000n {vdd*1} 17175.000n {vdd*1} 17176.000n 0 17200.000n 0 17201.000n {vdd*1} 17225.000n {vdd*1}
-+ 17226.000n 0 17250.000n 0 17251.000n {vdd*1} 17275.000n {vdd*1} 17276.000n 0 17300.000n 0 17301.000n {vdd*1}
-+ 17325.000n {vdd*1} 17326.000n 0 17350.000n 0 17351.000n {vdd*1} 17375.000n {vdd*1} 17376.000n 0 17400.000n 0
-+ 17401.000n {vdd*1} 17425.000n {vdd*1} 17426.000n 0 17450.000n 0 17451.000n {vdd*1} 17475.000n {vdd*1}
-+ 17476.000n 0 17500.000n 0 17501.000n {vdd*1} 17525.000n {vdd*1} 17526.000n 0 17550.000n 0 17551.000n {vdd*1}
-+ 17575.000n {vdd*1} 17576.000n 0)
+* benches/clock_pwl.py 12 9000 13500 18000)
+vclk clk_drv 0 pwl(0.000n 0 9000.000n 0 9001.000n {vdd*1} 9025.000n {vdd*1} 9026.000n 0 9050.000n 0 9051.000n
++ {vdd*1} 9075.000n {vdd*1} 9076.000n 0 9100.000n 0 9101.000n {vdd*1} 9125.000n {vdd*1} 9126.000n 0 9150.000n
++ 0 9151.000n {vdd*1} 9175.000n {vdd*1} 9176.000n 0 9200.000n 0 9201.000n {vdd*1} 9225.000n {vdd*1} 9226.000n
++ 0 9250.000n 0 9251.000n {vdd*1} 9275.000n {vdd*1} 9276.000n 0 9300.000n 0 9301.000n {vdd*1} 9325.000n
++ {vdd*1} 9326.000n 0 9350.000n 0 9351.000n {vdd*1} 9375.000n {vdd*1} 9376.000n 0 9400.000n 0 9401.000n
++ {vdd*1} 9425.000n {vdd*1} 9426.000n 0 9450.000n 0 9451.000n {vdd*1} 9475.000n {vdd*1} 9476.000n 0 9500.000n
++ 0 9501.000n {vdd*1} 9525.000n {vdd*1} 9526.000n 0 9550.000n 0 9551.000n {vdd*1} 9575.000n {vdd*1} 9576.000n
++ 0 13500.000n 0 13501.000n {vdd*1} 13525.000n {vdd*1} 13526.000n 0 13550.000n 0 13551.000n {vdd*1} 13575.000n
++ {vdd*1} 13576.000n 0 13600.000n 0 13601.000n {vdd*1} 13625.000n {vdd*1} 13626.000n 0 13650.000n 0 13651.000n
++ {vdd*1} 13675.000n {vdd*1} 13676.000n 0 13700.000n 0 13701.000n {vdd*1} 13725.000n {vdd*1} 13726.000n 0
++ 13750.000n 0 13751.000n {vdd*1} 13775.000n {vdd*1} 13776.000n 0 13800.000n 0 13801.000n {vdd*1} 13825.000n
++ {vdd*1} 13826.000n 0 13850.000n 0 13851.000n {vdd*1} 13875.000n {vdd*1} 13876.000n 0 13900.000n 0 13901.000n
++ {vdd*1} 13925.000n {vdd*1} 13926.000n 0 13950.000n 0 13951.000n {vdd*1} 13975.000n {vdd*1} 13976.000n 0
++ 14000.000n 0 14001.000n {vdd*1} 14025.000n {vdd*1} 14026.000n 0 14050.000n 0 14051.000n {vdd*1} 14075.000n
++ {vdd*1} 14076.000n 0 18000.000n 0 18001.000n {vdd*1} 18025.000n {vdd*1} 18026.000n 0 18050.000n 0 18051.000n
++ {vdd*1} 18075.000n {vdd*1} 18076.000n 0 18100.000n 0 18101.000n {vdd*1} 18125.000n {vdd*1} 18126.000n 0
++ 18150.000n 0 18151.000n {vdd*1} 18175.000n {vdd*1} 18176.000n 0 18200.000n 0 18201.000n {vdd*1} 18225.000n
++ {vdd*1} 18226.000n 0 18250.000n 0 18251.000n {vdd*1} 18275.000n {vdd*1} 18276.000n 0 18300.000n 0 18301.000n
++ {vdd*1} 18325.000n {vdd*1} 18326.000n 0 18350.000n 0 18351.000n {vdd*1} 18375.000n {vdd*1} 18376.000n 0
++ 18400.000n 0 18401.000n {vdd*1} 18425.000n {vdd*1} 18426.000n 0 18450.000n 0 18451.000n {vdd*1} 18475.000n
++ {vdd*1} 18476.000n 0 18500.000n 0 18501.000n {vdd*1} 18525.000n {vdd*1} 18526.000n 0 18550.000n 0 18551.000n
++ {vdd*1} 18575.000n {vdd*1} 18576.000n 0)
 rclk clk_drv clk 1k
 
 * trim pins, code 16
@@ -86,7 +86,7 @@ xdut in_p in_n out_p out_n band1 band0 t4 t3 t2 t1 t0 clk rst_n vdd vss filter
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 21u uic
+tran 2n 22u uic
 let vin = v(in_p)-v(in_n)
 let vout = v(out_p)-v(out_n)
 wrdata function.txt vin vout

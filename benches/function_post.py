@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure import compression, wrdata
 
 # band, tone, measuring window: the last 1.5 us before the next band change
-WINDOWS = ((0, 4e6, 6.0e-6, 7.5e-6), (1, 6e6, 10.5e-6, 12.0e-6), (2, 8e6, 15.0e-6, 16.5e-6), (3, 12e6, 19.5e-6, 21.0e-6))
+WINDOWS = ((0, 4e6, 7.5e-6, 9.0e-6), (1, 6e6, 12.0e-6, 13.5e-6), (2, 8e6, 16.5e-6, 18.0e-6), (3, 12e6, 20.5e-6, 22.0e-6))
 
 
 def main(folder):

@@ -221,6 +221,16 @@ reads f0 3.944, 5.886, 7.906 and 11.859 MHz and gain 0.421 to 0.904 dB, and the 
 with a predicted worst error of 0.715 % and a measured worst of 2.877 % over -40 to 85 C. The cm_error and
 cmfb benches keep the tap at code 16 in every band, because their staging runs at band 0 only.
 
+The function bench read its 4 MHz window in the start-up
+---------------------------------------------------------
+
+The whole-filter transient measured band 0 from 6.0 to 7.5 us after the supply ramp. The filter only comes up
+at 4.5 to 5.5 us (the bias loop's start-up, then the input coupling), and its gain at 4 MHz overshoots
+to 2.7 dB before it settles near 0.75 dB at 7 us (function runs at tt at codes 15 and 16). The window
+caught the tail of that, so band 0 read 1.53 to 1.66 dB where the ac bench reads 0.74 dB. Each band now
+dwells 1 us longer before the first change (changes at 9, 13.5 and 18 us), and every window is still the
+last 1.5 us before the next change.
+
 Mismatch samples whose held op stops
 ------------------------------------
 
