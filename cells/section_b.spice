@@ -25,11 +25,12 @@ xrlp lp_p lpc_p vss rppd w=1u l=11.9u b=0 m=1
 xrln lp_n lpc_n vss rppd w=1u l=11.9u b=0 m=1
 
 * tied X nodes held down for the follower loops, each through a series resistor whose zero
-* below the loops' crossing keeps their phase margin in the 12 MHz band
-xcxf xfbr vss cap_cmim w=22.3u l=22.3u
-xrxf xfb xfbr vss rppd w=1u l=5.5u b=0 m=1
-xcxi xinr vss cap_cmim w=22.3u l=22.3u
-xrxi xin xinr vss rppd w=1u l=5.5u b=0 m=1
+* below the loops' crossing keeps their phase margin in the 12 MHz band; larger here than in
+* section A because the drawn wiring of section B adds phase to these loops
+xcxf xfbr vss cap_cmim w=27u l=27u
+xrxf xfb xfbr vss rppd w=1u l=6u b=0 m=1
+xcxi xinr vss cap_cmim w=27u l=27u
+xrxi xin xinr vss rppd w=1u l=6u b=0 m=1
 
 * cascode gate lines
 xcas vbn vbp vcm vcasn vcasp vdd vss cascode_bias

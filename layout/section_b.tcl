@@ -955,12 +955,12 @@ proc draw_core {name with_cmfb} {
     bottom_tab 10 bp_p
 
     # tied X capacitors, their series resistors on the inner side
-    tied_capacitor $cxf -92 $rxf -78 xfb -94
-    tied_capacitor $cxi 60 $rxi 46 xin 62
+    tied_capacitor $cxf -96 $rxf -78 xfb -98
+    tied_capacitor $cxi 64 $rxi 46 xin 66
 
     # C_LP between its lead resistors: lp_p through R_LP to the top plate, lp_n through R_LN
     # to the bottom plate
-    set clp_x 92
+    set clp_x 100
     capacitor $clp $clp_x
     lassign [dict get $cell($clp) top] tx1 ty1 tx2 ty2
     lassign [dict get $cell($clp) bottom] bx1 by1 bx2 by2
