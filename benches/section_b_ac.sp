@@ -33,6 +33,11 @@ con bp_n 0 200f
 
 .nodeset v(bp_p)=0.6 v(bp_n)=0.6 v(in_p)=0.6 v(in_n)=0.6 v(xb.lp_p)=0.6 v(xb.lp_n)=0.6
 .nodeset v(xb.xcore.xfb)=0.6 v(xb.xcore.xin)=0.6 v(xb.xcore.vcasn)=0.653 v(xb.xcore.vcasp)=0.353
+.nodeset v(xb.xcore.xfbr)=0.6 v(xb.xcore.xinr)=0.6
+* the same nets of the extracted section, whose netlist names them flat; ngspice ignores the set that does
+* not exist in a run
+.nodeset v(xb.xcore_xfb)=0.6 v(xb.xcore_xin)=0.6 v(xb.xcore_xfbr)=0.6 v(xb.xcore_xinr)=0.6
+.nodeset v(xb.xcore_vcasn)=0.653 v(xb.xcore_vcasp)=0.353
 
 * KLU solves the flat extracted section about twenty times faster than the default solver; there is
 * no .noise here, which KLU would break.

@@ -199,10 +199,60 @@ capacitance that the low-pass node sees at high frequency, so the band-to-band s
 rppd and C_LP but not the trim code. In scratch runs of an earlier extraction (lead 12.4 um) with the trim
 code set near the nominal f0 at fast_hot and at slow_cold, Q in the 12 MHz band read 4.57 and 2.28.
 
-The channel benches now simulate the extracted section B, except tied_x, whose loop opener cannot yet work
-on a flat netlist. The ac bench at tt reads gain 0.451 to 0.998 dB and f0 3.931 to 12.447 MHz on it
+The channel benches now simulate the extracted section B, tied_x too, whose loop opener now cuts the flat
+nets of the extraction (xcore_xfb). The ac bench at tt reads gain 0.451 to 0.998 dB and f0 3.931 to 12.447 MHz on it
 (``signoff sim`` on 74fd8c4's configuration), and takes 432 s of CPU, because each band's AC runs on the
 flat extraction with the default solver.
+
+The tied X follower loops had 20 degrees in the 12 MHz band
+-----------------------------------------------------------
+
+The feedback and input pairs tie their X ports together, and each tied node closes a follower loop
+through the slices that crosses over at 30 to 100 MHz. With a bare 0.5 pF MIM on each tied node, the
+tied_x bench on the extracted section B read 51.7 to 57.0 degrees in the 4 MHz band, 40.0 to 45.4, 33.9
+to 38.2 and 19.6 to 26.7 degrees in the upper bands (tt, bench on a1046b5's tree with the flat loop
+opener). The replica's own X loop, read with vbn held at AC ground, has 99.8 to 101.0 degrees.
+
+A bare larger capacitor pulls the crossing down into the sections' resonance, so the capacitor now sits
+behind a series rppd whose zero falls below the crossing. The attempts, on the tied_x bench at tt unless a
+corner is named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tied node network
+     - worst margin
+     - netlist
+   * - 2 pF, no resistor
+     - crossings at 4 to 37 MHz, -156 degrees
+     - schematic of both sections
+   * - 0.5 pF behind 7.5 um rppd
+     - 36.4 degrees (12 MHz band), 49.3 in the others
+     - schematic of both sections
+   * - 0.5 pF behind 11.5 um
+     - 32.3 degrees (12 MHz band)
+     - schematic of both sections
+   * - 0.75 pF (22.3 um) behind 5.5 um
+     - 55.5 at tt, 47.7 at fast_hot, 61.1 at slow_cold
+     - schematic of both sections
+   * - 1 pF behind 4.5 um (tt), 0.87 pF behind 5 um (fast_hot)
+     - section A's input loop crosses at 7 MHz with -135 and -139 degrees
+     - schematic of both sections
+   * - 0.75 pF behind 5.5 um, drawn
+     - 41.3 at tt, 37.9 at fast_hot, section B's feedback pair in the 12 MHz band
+     - extracted section B (d2b0c32)
+   * - section B at 27 um behind 6 um
+     - 53.3 at tt, 49.8 at fast_hot
+     - extracted section B with the two devices edited
+   * - section B at 27 um behind 6 um, drawn
+     - 53.3 at tt, 49.8 at fast_hot, section B's feedback pair in the 12 MHz band
+     - extracted section B (1993909)
+
+Section A keeps 0.75 pF behind 5.5 um, since a larger capacitor there brings the low crossing back in
+its input loop, and section B, whose drawn wiring adds phase to these loops, takes 27 um behind 6 um.
+Removing the largest coupling onto a tied node (146 fF from lp_p to the input pair's capacitor) in an
+edited extraction changed no margin. The runs on the schematic and on edited extractions were scratch
+runs of the tied_x bench and its post script.
 
 The bands' f0 spread beats one trim code
 ----------------------------------------
@@ -216,7 +266,7 @@ the string's tap: 0, 1, 1 and 3 codes, held at code 31 (rtl/band_control.sv). Th
 codes, at fast_hot. The staged benches start the bias loop once per band for the same reason, since the
 band now sets the tap.
 
-With the offsets (``signoff sim`` at tt on the offset change, before the tied X resistors below), the ac bench
+With the offsets (``signoff sim`` at tt on the offset change, before the tied X resistors above), the ac bench
 reads f0 3.944, 5.886, 7.906 and 11.859 MHz and gain 0.421 to 0.904 dB, and the trim bench picks code 15
 with a predicted worst error of 0.715 % and a measured worst of 2.877 % over -40 to 85 C. The cm_error and
 cmfb benches keep the tap at code 16 in every band, because their staging runs at band 0 only.

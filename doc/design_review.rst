@@ -74,8 +74,10 @@ what that run gave. Runs named "slice bench" or "replica bench" are the block be
        minutes at tt, which makes it the longest single job
    * - Tied X nodes close a fast follower loop with little margin, and no row checks it (second reading, case 1)
      - can oscillate
-     - A 0.5 pF cap_cmim from each tied X node to vss
-     - The tied_x bench and row (last case below)
+     - A MIM capacitor behind a series rppd on each tied X node (0.75 pF and 5.5 um in section A, 1.1 pF
+       and 6 um in section B), so that the resistor's zero falls below the loops' crossing
+     - The tied_x bench and row (last case below): worst 53.3 degrees at tt and 49.8 at fast_hot on the
+       extracted section B (signoff sim tied_x on 1993909)
    * - The drawn section has no analog sign-off configuration (second reading, case 2)
      - DRC errors could ship
      - Section B's layout comes with signoff/section_b.toml of kind analog, DRC, LVS and a layout fault

@@ -46,3 +46,8 @@ xdut in_p in_n out_p out_n en2 en1 en0 t4 t3 t2 t1 t0 vdd vss channel
 .nodeset v(xdut.xa.lp_p)=0.6 v(xdut.xa.lp_n)=0.6 v(xdut.xb.lp_p)=0.6 v(xdut.xb.lp_n)=0.6
 .nodeset v(xdut.xa.xcore.xfb)=0.6 v(xdut.xa.xcore.xin)=0.6 v(xdut.xb.xcore.xfb)=0.6 v(xdut.xb.xcore.xin)=0.6
 .nodeset v(xdut.xa.xcore.vcasn)=0.653 v(xdut.xa.xcore.vcasp)=0.353 v(xdut.xb.xcore.vcasn)=0.653 v(xdut.xb.xcore.vcasp)=0.353
+.nodeset v(xdut.xa.xcore.xfbr)=0.6 v(xdut.xa.xcore.xinr)=0.6 v(xdut.xb.xcore.xfbr)=0.6 v(xdut.xb.xcore.xinr)=0.6
+* the same nets of the extracted section B, whose netlist names them flat; ngspice ignores the set that
+* does not exist in a run
+.nodeset v(xdut.xb.xcore_xfb)=0.6 v(xdut.xb.xcore_xin)=0.6 v(xdut.xb.xcore_xfbr)=0.6 v(xdut.xb.xcore_xinr)=0.6
+.nodeset v(xdut.xb.xcore_vcasn)=0.653 v(xdut.xb.xcore_vcasp)=0.353
