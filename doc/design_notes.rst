@@ -100,7 +100,50 @@ With the 1 us supply ramp the loop settles in 6.84 us at tt and 9.68 us at slow_
 every run stops with "timestep too small" at a supply near 0.5 V: 40.3 us at tt and 55.0 us at
 slow_cold, always reported on en2. We tried reltol 1e-3, the trapezoidal method, gmin 1e-10, 20 fF on
 the enable pins and holding the enables low through the ramp, and the run stopped at the same time in
-each case. The cause is not found, so the startup row stays open.
+each case.
+
+We then cut the bench down in scratch decks at tt with the 100 us ramp only, saving the bias loop's nodes.
+The stop is the first release of the start-up. At 40.296 us (supply 0.484 V) sense is rising fast through
+the inverter's threshold and kick has just begun to fall. With section A alone the run stops at 40.60 us,
+with section B alone at 40.71 us, and with a 20 ns step limit the whole deck passes the edge (kick falls at
+about 40.45 us). In the failing whole-deck run every resistor reports a voltage beyond its vmax, so the
+Newton iterates diverged. en2 is only a bystander. It is tied to the gate capacitance of every slice switch
+and comes early in the deck's node order, so it is the node named when the iteration fails. Without the
+sections the same kind of stop is reported on xbias.xcore.xcas.sc instead, which is why loading or holding
+en2 changed nothing.
+
+The release comes at half a volt because the release threshold (MR1, MR2) and the kick (MKR) are both
+mirrored from nbias, whose current scales with the supply less a Vgs. Every current in the start-up and
+the kicked replica shrinks together, so sense crosses the threshold as soon as the kicked loop is alive in
+weak inversion. The loop cannot regulate there. With the sections removed the deck runs on, and from
+41.35 us (0.496 V) the start-up and the loop form a relaxation oscillator with a period of about 0.6 us:
+kick releases, the amplifier drives vbn up, vcm falls to 0.1 to 0.2 V, x falls to 0 V, sense dies and kick
+fires again. That run stops at 82.6 us (0.99 V) on one of those edges.
+
+The loop alone, with its supply ramped in 1 us and then held, gives the lowest supply at which it
+regulates:
+
+=========  ================  ====================================
+corner     regulates at      runs into the latched state at
+=========  ================  ====================================
+tt         0.9 V, 1.0 V      0.8 V
+slow_cold  1.0 V             0.9 V
+fast_hot   1.0 V             0.8 V, and 0.9 V drifts towards it
+=========  ================  ====================================
+
+The latched state (vbn near the supply, vcm 0.1 to 0.25 V, x at 0 V) is the cause. With the sections
+connected it is reached even at 1.0 V. Holding kick high through an ideal switch in a scratch deck until
+the supply reached 1.0 V, the loop released at 83.4 us (tt) and 87.8 us (slow_cold), ran into the latched
+state within 0.6 us, and the run stopped on the next kick edge (84.3 and 89.0 us). With the 1 us ramp
+the release comes at the full supply, and there the loop comes back from the same overshoot.
+
+Two mends were not drawn. A release qualified by a supply detector would have to trip between 1.0 V and
+1.08 V (95 % of the slow_cold supply) at every corner, and the held-kick runs above show that even 1.0 V
+is not enough with the sections. A diode clamp on vbn would fight the amplifier's pull-up M5, which is
+mirrored from vbn through MBN and grows with it. The mend must remove the latched state itself (the vcm regulator must source the
+cascode-bias sinks up to the largest vbn the amplifier can reach) or let the start-up detect it, for
+example by comparing sense with a copy of the replica's tail current instead of the divider current. Neither
+is in yet, so the startup row stays open.
 
 The slow_cold operating points stop
 -----------------------------------
