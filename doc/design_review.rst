@@ -56,8 +56,9 @@ what that run gave. Runs named "slice bench" or "replica bench" are the block be
    * - The input common mode did not follow vcm (R9)
      - blocks gain and compression at slow_cold
      - AC-coupled input, 4.4 pF per side, biased to vcm through rhigh of about 3 MOhm
-     - The ac, noise and compression benches drive the input at a source common mode of 0.6 V. The 0.4
-       and 0.8 V cases at slow_cold are not run yet and stay on the pending list
+     - The ac, noise and compression benches drive the input at a source common mode of 0.6 V. At
+       slow_cold the ac and compression rows are also met with 0.4 and 0.8 V, outside CI (see Source
+       common mode at slow_cold)
    * - The start-up could not leave the zero-current state (R10)
      - blocks every whole-circuit row
      - The start-up pulls vbn up and vbp down and lets go on the replica's PMOS-side current
@@ -160,3 +161,73 @@ what that run gave. Runs named "slice bench" or "replica bench" are the block be
      - can oscillate
      - Loop gain by two injections at the pair gates, every band (benches/tied_x.sp)
      - tied_x row of the project's own, at least 45 degrees, in CI
+
+Source common mode at slow_cold
+-------------------------------
+
+The input is AC-coupled, so the source's common mode should not reach the sections. We ran the ac and
+compression benches at slow_cold, trim code 16, with the source common mode (``source_cm``, the level of
+``vscm`` in the benches' drive) at 0.4 and 0.8 V, and once at the nominal 0.6 V for reference. Every run
+found its operating point in stages. In every band the staged operating point holds the source node at the
+level asked for, while the gates of section A sit at vcm (0.633 V) in all three cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - f0 (MHz)
+     - Gain at f0, 0.4 V
+     - Gain at f0, 0.8 V
+     - Gain at f0, 0.6 V
+     - vin_1db, 0.4 V
+     - vin_1db, 0.8 V
+     - vin_1db, 0.6 V
+   * - 4 MHz
+     - 3.168
+     - 0.597 dB
+     - 0.597 dB
+     - 0.597 dB
+     - 58.48 mV
+     - 58.48 mV
+     - 58.48 mV
+   * - 6 MHz
+     - 4.716
+     - 0.540 dB
+     - 0.540 dB
+     - 0.540 dB
+     - 58.18 mV
+     - 58.18 mV
+     - 58.18 mV
+   * - 8 MHz
+     - 6.325
+     - -0.049 dB
+     - -0.049 dB
+     - -0.049 dB
+     - 64.72 mV
+     - 64.72 mV
+     - 64.72 mV
+   * - 12 MHz
+     - 9.446
+     - -0.197 dB
+     - -0.197 dB
+     - -0.197 dB
+     - 59.37 mV
+     - 59.37 mV
+     - 59.37 mV
+
+Both rows are met at both levels (gain -1 to +1 dB, vin_1db at least 30 mV), and the gain moved by 1 dB
+within the stepped amplitudes in every band, so no vin_1db is a lower bound. f0 and the bandwidth ratio
+(0.483 to 0.538) are the same in all three cases. All three levels give the same figures to every printed
+digit, and the differential outputs of the compression runs at 0.4 and 0.8 V differ by less than 3 nV.
+
+That is what the models allow, and it is no proof for silicon. The kit's cap_cmim model has no voltage
+coefficient and no capacitance from either plate to the substrate, and the rhigh bias resistors carry only
+vcm at DC, so in these benches the source common mode cannot reach the sections. The input network is not
+drawn yet, so its plate capacitance is not in the runs either. A step of the source common mode, which
+settles through the 13 us coupling time constant, was not simulated, because every run starts from its DC
+operating point.
+
+The 0.4 and 0.8 V runs are ``make -j2 crossings-cm`` on commit 81b8161, which runs
+``signoff sim signoff/channel_filter.toml BENCH --corner slow_cold --samples 0 --at source_cm=LEVEL -j 1``
+for both benches and both levels and writes the summary to doc/crossings_cm.txt. The 0.6 V runs are the
+same command without ``--at``, on the same commit.
