@@ -145,6 +145,38 @@ cascode-bias sinks up to the largest vbn the amplifier can reach) or let the sta
 example by comparing sense with a copy of the replica's tail current instead of the divider current. Neither
 is in yet, so the startup row stays open.
 
+We then looked at both mends at tt in scratch decks. For the first we swept vbn with the loop opened at
+the amplifier's output (1.2 V, trim code 16, two more cascode-bias cells on vcm standing in for the
+sections). The vcm regulator sources at most about 141 uA, and at vbn = 1.2 V vcm sits at 0.144 V. Held at
+0.6 V by an ideal source, vcm would have to supply 1.08 mA there. Even with vcm held, the loop keeps a
+second crossing. x equals tap at vbn of about 0.36 V (the working point) and again at about 0.64 V, and
+above that x stays below tap (0.084 V against 0.216 V at vbn = 1.2 V) because the tails outgrow the
+replica's PMOS side and the X port collapses. A stronger regulator would therefore not remove the latched
+state, and we did not draw one.
+
+For the second we added a tail copy to the start-up: MRT, one 1u/1u finger on vbn with an always-on
+switch (a quarter of a unit tail, like MRS), pulling sense down beside MR1. In the sweep sense stays at
+1.11 V at the working point and falls to 0.23 V at vbn = 0.65 V with vcm held, so the detector sees both
+forms of the latched state. Two such fingers trip at the working point. With one finger the results were:
+
+===================================================  ==============================================
+run                                                   result
+===================================================  ==============================================
+startup bench at tt, 1 us ramp (signoff sim)         settles in 6.99 us
+startup bench at tt, 100 us ramp (signoff sim)       stops at 45.37 us (0.54 V) on the first release
+loop alone, 100 us ramp                              first release at 46.9 us, then 430 kick edges,
+                                                     stops at 73.03 us (0.88 V)
+same, with a PMOS from vcm to x gated by sense       stops at 73.54 us (0.5u/0.5u) and 81.18 us
+                                                     (2u/0.5u), still oscillating
+===================================================  ==============================================
+
+The detector turns the latch into a faster relaxation oscillation, with a period of about 80 ns below
+the supply at which the loop regulates. After every release vbn rises by about 0.1 V although x is above
+tap. We take this to be the amplifier's output stage coming out of hold with o1 at ground, but o1 was not
+saved. A mend will also have to leave vbn where the kick put it at the release, or let the loop regulate
+down to the release supply. Neither was tried, the circuit is unchanged, and slow_cold, fast_hot, the
+loop, replica and ac benches were not run for these attempts.
+
 The slow_cold operating points stop
 -----------------------------------
 
