@@ -218,14 +218,19 @@ module tb_band_control;
                 end
             end
 
-        // Asynchronous reset with a band other than 0 on the pins
+        // The tap at every trim code in every band
+        for (int code = 0; code < 4; code++)
+            check_taps(code[1:0]);
+
+        // Asynchronous reset with band 3 and trim 30 on the pins: band 0's enables and tap at once
         band = 2'd3;
+        trim = 5'd30;
         repeat (LatencyClocks + 2) @(posedge clk);
         #(ClockPeriod / 3.0) rst_n = 1'b0;
         #1;
-        if (en !== 3'b010) begin
+        if (en !== 3'b010 || tap !== 5'd30) begin
             failures++;
-            $display("%t: en = %b in reset without a clock edge", $realtime, en);
+            $display("%t: en = %b, tap = %0d in reset without a clock edge", $realtime, en, tap);
         end
         @(negedge clk) rst_n = 1'b1;
         wait_edges_after($realtime, LatencyClocks);
@@ -234,19 +239,6 @@ module tb_band_control;
             failures++;
             $display("%t: en = %b after reset with band 3 on the pins", $realtime, en);
         end
-
-        // The tap at every trim code in every band, then in reset
-        for (int code = 0; code < 4; code++)
-            check_taps(code[1:0]);
-        band = 2'd3;
-        trim = 5'd30;
-        rst_n = 1'b0;
-        #1;
-        if (tap !== 5'd30) begin
-            failures++;
-            $display("%t: tap = %0d in reset with trim 30, not the band 0 tap 30", $realtime, tap);
-        end
-        @(negedge clk) rst_n = 1'b1;
         trim = 5'd16;
 
         $display("cases = %0d, with an intermediate code at a clock edge = %0d", cases,
