@@ -80,6 +80,9 @@ xdut in_p in_n out_p out_n band1 band0 t4 t3 t2 t1 t0 clk rst_n vdd vss filter
 .include ../cells/section_b.spice
 .include ../cells/cccii_bank.spice
 
+* KLU: the standard cells' many small nodes make the sparse solver slow
+.option klu
+
 .save v(in_p) v(in_n) v(out_p) v(out_n)
 
 .control

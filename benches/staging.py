@@ -9,7 +9,8 @@ at slow_cold, so the operating point is found in three steps, in the run folder 
    the band sets the string's tap (stage_bias_band*);
 2. the rest of the deck runs an op with vbn, vbp and vcm held at the loop's voltages (stage_held); away
    from 27 C, where that op fails, a DC sweep of the temperature from 27 C carries it to the deck's own,
-   and where that fails too, the transient op runs again with 1 fF on every node;
+   and where that fails too, the transient op runs again with 1 fF on every node, and then without the
+   deck's own node sets;
 3. the deck itself runs from the union of both as node sets, one band at a time, where Newton converges.
 
 The deck keeps its own control section. A `foreach b` loop over the bands is unrolled into one run per band,
@@ -186,6 +187,21 @@ def bias_stage(folder, bias, band, own_nodesets, prefix):
         raise failure
     loop = node_voltages(folder / f"{name}.ic")
 
+    # Where the loop rings at the end of the transient (an amplifier without its compensation, as in the
+    # miller_to_ground fault), its last voltages are no operating point, so Newton runs once more from them
+    # with the supply at its final value and, where it converges, its op is taken instead.
+    steady = [re.sub(r"(?i)pwl\(0 0 1u (\S+)\)", r"\1", line) if element(line) == "vdd" else line for line in bias]
+    driven = {f"v({node.lower()})" for line in bias if (element(line) or "").startswith("v")
+              for node in line.split()[1:3] if "0" in line.split()[1:3] and node != "0"}
+    steady += [f".nodeset {node}={value}" for node, value in loop.items() if node not in driven]
+    path = write_deck(folder, f"{name}_op", f"bias loop alone, op from the end of its start-up, band {band}",
+                      steady, ["op", f"wrnodev {name}_op.ic"])
+    try:
+        simulate(folder, path)
+        loop = node_voltages(folder / f"{name}_op.ic")
+    except StageError:
+        pass
+
     # The loop must have reached the design's bias voltages. The window of 250 mV takes in the corners and the
     # trim codes, and still rejects the dead state (vbn near 0) and the latched one (vbn above 0.65 V).
     for net in BIAS_LINES:
@@ -257,9 +273,12 @@ def stage_nodesets(folder, lines, bands):
         band_lines = with_band(held_lines, band) if has_band else held_lines
         band_lines = [" ".join([".param"] + [f"stage_{net}={loops[band][f'v({net})']}" for net in BIAS_LINES]),
                       *band_lines]
-        for attempt, method in enumerate(methods):
+        # Last, without the deck's own node sets: a set that starts Newton well at one corner (the flat nets
+        # of the extracted section B at fast_hot) can stop it at another (tt, trim code 15).
+        bare = [line for line in band_lines if line not in own_nodesets]
+        for attempt, (deck, method) in enumerate([(band_lines, method) for method in methods] + [(bare, [FALLBACK, "op"])]):
             path = write_deck(folder, f"stage_held_band{band}", f"the deck with its bias lines held, band {band}",
-                              band_lines, method + [f"wrnodev stage_band{band}.ic"])
+                              deck, method + [f"wrnodev stage_band{band}.ic"])
             try:
                 simulate(folder, path)
                 break
@@ -280,7 +299,9 @@ def stage_nodesets(folder, lines, bands):
                 voltages[f"v({prefix}{name})"] = value
         voltages.update((node, value) for node, value in node_voltages(folder / f"stage_band{band}.ic").items()
                         if node not in bias_nodes and "vstage" not in node)
-        nodesets[band] = [f".nodeset {node}={value}" for node, value in voltages.items() if node not in held_nodes]
+        # ngspice's own internal nodes (ey_int1 of a controlled source) take no node set under KLU
+        nodesets[band] = [f".nodeset {node}={value}" for node, value in voltages.items()
+                          if node not in held_nodes and not re.search(r"_int\d+\)$", node)]
     return lines, nodesets
 
 
