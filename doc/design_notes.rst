@@ -369,34 +369,54 @@ cm_error_mismatch row), where the held op may have no solution near vcm.
 CPU time per bench
 ------------------
 
-User time of one run of each bench, from ``signoff sim`` on the commits named above, with other jobs on
-the machine.
+Wall time of each bench job in the CI run on 702740d (eight jobs on eight cores), from the first to the
+last file that the job wrote, per corner. A job that reached the 30-minute limit is marked so.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - CPU per corner
-   * - function (tt)
-     - 852 s
-   * - trim
-     - 792 s at tt
-   * - loop
-     - 402 s at tt
+     - tt
+     - slow_cold
+     - fast_hot
+   * - function (21 us then, without KLU)
+     - 25.9 min
+     -
+     -
+   * - switching
+     - 23.2 min
+     - past 30 min
+     - 23.1 min
+   * - compression
+     - 20.4 min
+     - stopped in a held op
+     - 20.5 min
+   * - function_trimmed (trim search, then the function transient)
+     - 19.0 min
+     - past 30 min
+     - 18.7 min
    * - noise
-     - 353 s at tt
-   * - ac
-     - 214 s at tt
-   * - headroom
-     - 110 s at tt
-   * - cmfb (staged)
-     - 94 to 104 s
-   * - startup
-     - 84 to 118 s
-   * - cm_error (staged)
-     - 60 to 73 s
-   * - slice
-     - about 1 s
+     - 15.1 min
+     - 17.2 min
+     - 14.4 min
+   * - trim
+     - 9.9 min
+     - 9.1 min
+     - 10.6 min
+   * - tied_x
+     - 4.7 min
+     - 5.7 min
+     - 4.3 min
+   * - ac, loop, startup
+     - 2.3 to 3.1 min
+     - 2.9 to 4.5 min
+     - 1.9 to 2.6 min
+   * - cmfb, cm_error, headroom, slice
+     - under 1.2 min
+     - under 1.3 min
+     - under 1.1 min
 
-The compression and switching benches ran over 20 CPU minutes per corner in the CI run, with eight jobs
-sharing the cores.
+The power bench reached the 30-minute limit at tt in that run, with the clock running through the whole
+10 us transient and the sparse solver. It now clocks only after reset and through its measuring window,
+with KLU. The function transient with KLU took 970 s of CPU at tt alone (``signoff sim`` on 514ca09),
+against 25.9 minutes in the CI run. The whole CI run took 73 minutes of wall time and 25 200 s of CPU.

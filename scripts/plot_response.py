@@ -23,7 +23,7 @@ def main(folder, target):
     axes.set_ylim(-30, 3)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower center", ncol=4, fontsize=8)
-    axes.set_title("Channel filter response, schematic, tt, trim code 16", fontsize=9)
+    axes.set_title("Channel filter response, section B as drawn, tt, trim code 16", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 

@@ -20,7 +20,7 @@ def deck_clock(text):
     return " ".join(body).split()
 
 
-@pytest.mark.parametrize("deck", ["function.sp", "switching.sp"])
+@pytest.mark.parametrize("deck", ["function.sp", "switching.sp", "power.sp"])
 def test_deck_clock_matches_its_generator(deck):
     text = (ROOT / "benches" / deck).read_text()
     comment = " ".join(line[1:] for line in text.splitlines() if line.startswith("*"))
