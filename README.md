@@ -20,10 +20,12 @@ clk, rst_n   (synchroniser, two-sample agreement, registered enables)
 
 ## Results
 
-The filter works as a whole at typical and at slow_cold: from power-up, with the controller stepping
-through the bands, it meets the gain row in every band, and after its own trim search it holds f0 within
-3 % over -40 to 85 C at tt. At fast_hot Q rises with the slices' excess phase, so the gain row is missed
-by up to 1 dB and the trimmed f0 by 2.6 %. Every row not met, with its figure, is in `signoff/pending`.
+The filter works as a whole at typical. From power-up, with the controller stepping through the bands,
+it meets the gain row in every band, and after its own trim search it holds f0 within 3 % over -40 to 85 C.
+At slow_cold the gain, noise, compression and loop rows are met at code 16, but the trim search ends at
+code 3 with 5.2 % predicted. At fast_hot Q rises with the slices' excess phase, so the gain row is missed
+by up to 1 dB and the trimmed f0 by 2.6 %. The start-up on a 100 us supply ramp is still broken by a
+latched state of the bias loop. Every row not met, with its figure, is in `signoff/pending`.
 
 Every figure is a schematic simulation in ngspice with section B extracted from its drawing (capacitance
 only), unless the table says otherwise; none comes from the model, which is not built. "CI run" is
@@ -41,11 +43,11 @@ The plot is made by `scripts/plot_response.py` from the ac bench folder of the C
 | function_typical (code 16) | -1 to +1 dB | 0.451 to 0.949 dB | | | CI run |
 | function_corners (own trim search) | -1 to +1 dB | 0.337 to 0.840 dB, code 15 | code 3, transient past 30 minutes | 1.835 to 3.461 dB, code 28 | CI run |
 | gain (code 16) | -1 to +1 dB | 0.436 to 0.918 dB | -0.187 to 0.605 dB | 1.301 to 2.013 dB | CI run |
-| gain_mismatch (10 samples, tt) | -1 to +1 dB | 8 samples -0.080 to 2.026 dB, 2 stopped | | | CI run |
-| f0_trimmed | within 3 % | code 15, 2.898 % | code 3, predicted 5.226 % | code 28, 5.638 % | tt: signoff sim on 514ca09; others CI run |
-| f0_trimmed_mismatch (5 samples, tt) | within 3 % | 4.793 and 5.548 %, 3 stopped | | | CI run |
+| gain_mismatch (10 samples, tt) | -1 to +1 dB | 9 samples -0.080 to 2.026 dB, 1 stopped | | | CI run on dc03c7f |
+| f0_trimmed | within 3 % | code 15, 2.898 % | code 3, 6.115 % at -40 C, no figure at 85 C | code 28, 5.638 % | CI run on dc03c7f |
+| f0_trimmed_mismatch (5 samples, tt) | within 3 % | worst 4.793 to 10.277 % | | | CI run on dc03c7f |
 | noise | below 150 uVrms | 102.19 to 114.50 | 88.14 to 100.24 | 106.65 to 121.84 | CI run |
-| compression | at least 30 mV | 34.63 to 47.87 mV | 58.16 to 64.69 mV | 26.05 to 29.74 mV | tt, fast_hot: CI run; slow_cold: signoff sim on d3358b4 with the staging of 514ca09 |
+| compression | at least 30 mV | 34.63 to 47.87 mV | 58.16 to 64.69 mV | 26.05 to 29.74 mV | CI run on dc03c7f |
 | band_switch | below 2 us | 0.358 to 0.620 us | past 30 minutes | 0.266 to 0.645 us | CI run |
 | bias_loop_margin | at least 50 degrees | 100.50 to 100.66 | 100.33 to 100.42 | 98.96 to 99.21 | CI run |
 | cmfb_margin | at least 45 degrees | 62.4 to 83.8 | 59.4 to 81.5 | 61.5 to 82.6 | CI run |
