@@ -29,7 +29,7 @@ latched state of the bias loop. Every row not met, with its figure, is in `signo
 
 Every figure is a schematic simulation in ngspice with section B extracted from its drawing (capacitance
 only), unless the table says otherwise; none comes from the model, which is not built. "CI run" is
-`.ci/run` on a clean clone of commit 702740d. A figure from a later single-bench run names the command
+`.ci/run` on a clean clone of commit dc03c7f. A figure from a later single-bench run names the command
 (`signoff sim signoff/channel_filter.toml BENCH --corner CORNER`) and its commit.
 
 ![AC response at tt](doc/response_tt.png)
@@ -43,24 +43,24 @@ The plot is made by `scripts/plot_response.py` from the ac bench folder of the C
 | function_typical (code 16) | -1 to +1 dB | 0.451 to 0.949 dB | | | CI run |
 | function_corners (own trim search) | -1 to +1 dB | 0.337 to 0.840 dB, code 15 | code 3, transient past 30 minutes | 1.835 to 3.461 dB, code 28 | CI run |
 | gain (code 16) | -1 to +1 dB | 0.436 to 0.918 dB | -0.187 to 0.605 dB | 1.301 to 2.013 dB | CI run |
-| gain_mismatch (10 samples, tt) | -1 to +1 dB | 9 samples -0.080 to 2.026 dB, 1 stopped | | | CI run on dc03c7f |
-| f0_trimmed | within 3 % | code 15, 2.898 % | code 3, 6.115 % at -40 C, no figure at 85 C | code 28, 5.638 % | CI run on dc03c7f |
-| f0_trimmed_mismatch (5 samples, tt) | within 3 % | worst 4.793 to 10.277 % | | | CI run on dc03c7f |
+| gain_mismatch (10 samples, tt) | -1 to +1 dB | 9 samples -0.080 to 2.026 dB, 1 stopped | | | CI run |
+| f0_trimmed | within 3 % | code 15, 2.898 % | code 3, 6.115 % at -40 C, no figure at 85 C | code 28, 5.638 % | CI run |
+| f0_trimmed_mismatch (5 samples, tt) | within 3 % | worst 4.793 to 10.277 % | | | CI run |
 | noise | below 150 uVrms | 102.19 to 114.50 | 88.14 to 100.24 | 106.65 to 121.84 | CI run |
-| compression | at least 30 mV | 34.63 to 47.87 mV | 58.16 to 64.69 mV | 26.05 to 29.74 mV | CI run on dc03c7f |
+| compression | at least 30 mV | 34.63 to 47.87 mV | 58.16 to 64.69 mV | 26.05 to 29.74 mV | CI run |
 | band_switch | below 2 us | 0.358 to 0.620 us | past 30 minutes | 0.266 to 0.645 us | CI run |
-| bias_loop_margin | at least 50 degrees | 100.50 to 100.66 | 100.33 to 100.42 | 98.96 to 99.21 | CI run |
+| bias_loop_margin | at least 50 degrees | 100.49 to 100.66 | 100.33 to 100.42 | 98.96 to 99.21 | CI run |
 | cmfb_margin | at least 45 degrees | 62.4 to 83.8 | 59.4 to 81.5 | 61.5 to 82.6 | CI run |
-| startup, 1 us ramp | below 10 us | 6.84 us | 9.68 us | | bench run, 681ac26 |
-| startup, 100 us ramp | below 10 us | stops at 40.3 us | stops at 55.0 us | | CI run (tt), bench run 681ac26 (slow_cold) |
-| power (12 MHz band) | below 2.5 mW | 2.165 mW | | | signoff sim at tt on the power deck committed with this table, 681 s of CPU |
+| startup, 1 us ramp | below 10 us | 6.84 us | 9.68 us | | bench run on 681ac26 |
+| startup, 100 us ramp | below 10 us | stops at 40.3 us | stops at 55.0 us | | CI run (tt), bench run on 681ac26 (slow_cold) |
+| power (12 MHz band) | below 2.5 mW | 2.165 mW | | | CI run |
 | cm_error (project row) | at most 20 mV | 1.41 to 1.67 mV | 0.82 to 0.83 mV | 6.36 to 10.47 mV | CI run |
 | cm_error_mismatch (project row, 5 samples) | at most 20 mV | up to 284.54 mV, 3 of 77 values over | | | CI run |
-| headroom (project row) | at least 50 mV | -96.3 mV | | | signoff sim on 514ca09 |
+| headroom (project row) | at least 50 mV | -96.3 mV | -85.1 mV | -117.0 mV | CI run |
 | tied_x_margin (project row) | at least 45 degrees | 53.3 to 100.7 | 56.0 to 103.5 | 49.8 to 94.7 | CI run |
 | slice_current_ratio (project row) | 0.99 to 1.01 | 1.0009 | 1.0008 | 1.0011 | CI run |
 | lu_b, wide_metal_spacing (project rows, drawn section B) | 0 | 0 and 0 | | | CI run |
-| section_b_q (drawn section B alone, code 16) | 2.587 to 3.161 | 2.729 to 3.062 | 2.606 to 2.803 | 2.809 to 3.757 | CI run, extracted |
+| section_b_q (drawn section B alone, code 16) | 2.587 to 3.161 | 2.729 to 3.062 | 2.606 to 2.803 | 2.809 to 3.757 | CI run |
 | section B DRC and LVS | 0 errors, match | 0, match for 7 cells | | | CI run |
 | logic_bench, logic_reset | 0 | 0 failures in 396 cases | | | CI run, RTL and gate netlist in Icarus |
 | model_f0, flow rows | see the specification | not built | | | |
