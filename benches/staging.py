@@ -169,6 +169,12 @@ def channel_held(lines, folder, held):
     return result
 
 
+def grounded_source_nodes(lines):
+    """Nodes that a voltage source holds against ground, as wrnodev names them."""
+    return {f"v({node.lower()})" for line in lines if (element(line) or "").startswith("v")
+            for node in line.split()[1:3] if "0" in line.split()[1:3] and node != "0"}
+
+
 def bias_stage(folder, bias, band, own_nodesets, prefix):
     """Node voltages of the bias loop alone after its start-up, in one band."""
     # The start-up transient stops with "timestep too small" in a few mismatch samples, at the moment the
@@ -191,8 +197,7 @@ def bias_stage(folder, bias, band, own_nodesets, prefix):
     # miller_to_ground fault), its last voltages are no operating point, so Newton runs once more from them
     # with the supply at its final value and, where it converges, its op is taken instead.
     steady = [re.sub(r"(?i)pwl\(0 0 1u (\S+)\)", r"\1", line) if element(line) == "vdd" else line for line in bias]
-    driven = {f"v({node.lower()})" for line in bias if (element(line) or "").startswith("v")
-              for node in line.split()[1:3] if "0" in line.split()[1:3] and node != "0"}
+    driven = grounded_source_nodes(bias)
     steady += [f".nodeset {node}={value}" for node, value in loop.items() if node not in driven]
     path = write_deck(folder, f"{name}_op", f"bias loop alone, op from the end of its start-up, band {band}",
                       steady, ["op", f"wrnodev {name}_op.ic"])
@@ -266,8 +271,7 @@ def stage_nodesets(folder, lines, bands):
     methods.append([CSHUNT, FALLBACK, "op"])
     # A node that a source holds against ground needs no node set, and KLU refuses one on a node that
     # nothing else touches.
-    held_nodes = {f"v({node.lower()})" for line in lines if (element(line) or "").startswith("v")
-                  for node in line.split()[1:3] if "0" in line.split()[1:3] and node != "0"}
+    held_nodes = grounded_source_nodes(lines)
 
     for band in bands:
         band_lines = with_band(held_lines, band) if has_band else held_lines
