@@ -366,6 +366,21 @@ and is now the last attempt, since it leaves the DC solution as it is. Sample 2 
 not checked whether these are the samples whose common-mode correction runs out of range (the
 cm_error_mismatch row), where the held op may have no solution near vcm.
 
+Benches that stopped in the CI run on 702740d
+---------------------------------------------
+
+- The trim bench at tt stopped in the held op of code 15. The node sets on the extracted section B's flat
+  nets, which the held op at fast_hot needs, stop Newton there, so the held op now tries once more
+  without the deck's own node sets (trim at tt then met, 2.898 %, in the CI run on dc03c7f).
+- The headroom bench stopped with "out of memory": KLU refused node sets on ngspice's internal nodes of
+  the controlled sources (ey_int1), which staging copied from the held op. They are left out now.
+- The miller_to_ground fault gave no value at slow_cold, so it was not caught. The uncompensated loop rings
+  at the end of the bias stage's transient, and those voltages are no operating point. The bias stage now
+  runs an op from them with the supply at its final value (faulted loop -153.7 to -127.3 degrees at
+  slow_cold, caught in the CI run on dc03c7f).
+- The power bench reached the 30-minute limit with the clock running through its whole transient on the
+  sparse solver. It now clocks after reset and in its window, with KLU (2.165 mW, CI run on dc03c7f).
+
 CPU time per bench
 ------------------
 
