@@ -13,7 +13,7 @@ C {ipin.sym} -300 -120 0 0 {name=p11 lab=vcmfb}
 T {vdd} -280 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 -490 0 0 {name=RD1 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=units}
 C {lab_pin.sym} 20 -460 0 0 {name=l14 sig_type=std_logic lab=sd1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MD1 w='units*1u' l=1u ng=units m=1 model=sg13_lv_pmos spiceprefix=X as='floor((units)/2)*2==(units)?((units*1u)/(units))*(2*0.34u+max(0,((units)-2)/2)*0.38u):((units*1u)/(units))*(0.34u+((units)-1)/2*0.38u)' ad='floor((units)/2)*2==(units)?((units*1u)/(units))*0.38u/2*(units):((units*1u)/(units))*(0.34u+((units)-1)/2*0.38u)' ps='floor((units)/2)*2==(units)?2*(((units*1u)/(units))*(2+max((units)-2,0)/2)+2*0.34u+max((units)-2,0)/2*0.38u):2*(((units*1u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' pd='floor((units)/2)*2==(units)?(((units*1u)/(units))+0.38u)*(units):2*(((units*1u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MD1 w='units*0.6u' l=0.6u ng=units m=1 model=sg13_lv_pmos spiceprefix=X as='floor((units)/2)*2==(units)?((units*0.6u)/(units))*(2*0.34u+max(0,((units)-2)/2)*0.38u):((units*0.6u)/(units))*(0.34u+((units)-1)/2*0.38u)' ad='floor((units)/2)*2==(units)?((units*0.6u)/(units))*0.38u/2*(units):((units*0.6u)/(units))*(0.34u+((units)-1)/2*0.38u)' ps='floor((units)/2)*2==(units)?2*(((units*0.6u)/(units))*(2+max((units)-2,0)/2)+2*0.34u+max((units)-2,0)/2*0.38u):2*(((units*0.6u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' pd='floor((units)/2)*2==(units)?(((units*0.6u)/(units))+0.38u)*(units):2*(((units*0.6u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
 C {lab_pin.sym} -20 -380 0 1 {name=l16 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 -380 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -320 0 0 {name=l18 sig_type=std_logic lab=d1c}
@@ -27,7 +27,7 @@ C {iopin.sym} -300 170 0 0 {name=p25 lab=y}
 T {y} -300 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 -490 0 0 {name=RD2 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=units}
 C {lab_pin.sym} 420 -460 0 1 {name=l28 sig_type=std_logic lab=sd2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -380 0 1 {name=MD2 w='units*1u' l=1u ng=units m=1 model=sg13_lv_pmos spiceprefix=X as='floor((units)/2)*2==(units)?((units*1u)/(units))*(2*0.34u+max(0,((units)-2)/2)*0.38u):((units*1u)/(units))*(0.34u+((units)-1)/2*0.38u)' ad='floor((units)/2)*2==(units)?((units*1u)/(units))*0.38u/2*(units):((units*1u)/(units))*(0.34u+((units)-1)/2*0.38u)' ps='floor((units)/2)*2==(units)?2*(((units*1u)/(units))*(2+max((units)-2,0)/2)+2*0.34u+max((units)-2,0)/2*0.38u):2*(((units*1u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' pd='floor((units)/2)*2==(units)?(((units*1u)/(units))+0.38u)*(units):2*(((units*1u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -380 0 1 {name=MD2 w='units*0.6u' l=0.6u ng=units m=1 model=sg13_lv_pmos spiceprefix=X as='floor((units)/2)*2==(units)?((units*0.6u)/(units))*(2*0.34u+max(0,((units)-2)/2)*0.38u):((units*0.6u)/(units))*(0.34u+((units)-1)/2*0.38u)' ad='floor((units)/2)*2==(units)?((units*0.6u)/(units))*0.38u/2*(units):((units*0.6u)/(units))*(0.34u+((units)-1)/2*0.38u)' ps='floor((units)/2)*2==(units)?2*(((units*0.6u)/(units))*(2+max((units)-2,0)/2)+2*0.34u+max((units)-2,0)/2*0.38u):2*(((units*0.6u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' pd='floor((units)/2)*2==(units)?(((units*0.6u)/(units))+0.38u)*(units):2*(((units*0.6u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
 C {lab_pin.sym} 460 -380 0 0 {name=l30 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 420 -380 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -320 0 1 {name=l32 sig_type=std_logic lab=d2c}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 220 380 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {ipin.sym} -300 380 0 0 {name=p47 lab=en}
 C {sg13g2_pr/rppd.sym} 820 -490 0 0 {name=RF2 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=units}
 C {lab_pin.sym} 820 -460 0 0 {name=l49 sig_type=std_logic lab=sf2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -380 0 0 {name=MF2 w='units*1u' l=1u ng=units m=1 model=sg13_lv_pmos spiceprefix=X as='floor((units)/2)*2==(units)?((units*1u)/(units))*(2*0.34u+max(0,((units)-2)/2)*0.38u):((units*1u)/(units))*(0.34u+((units)-1)/2*0.38u)' ad='floor((units)/2)*2==(units)?((units*1u)/(units))*0.38u/2*(units):((units*1u)/(units))*(0.34u+((units)-1)/2*0.38u)' ps='floor((units)/2)*2==(units)?2*(((units*1u)/(units))*(2+max((units)-2,0)/2)+2*0.34u+max((units)-2,0)/2*0.38u):2*(((units*1u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' pd='floor((units)/2)*2==(units)?(((units*1u)/(units))+0.38u)*(units):2*(((units*1u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -380 0 0 {name=MF2 w='units*0.6u' l=0.6u ng=units m=1 model=sg13_lv_pmos spiceprefix=X as='floor((units)/2)*2==(units)?((units*0.6u)/(units))*(2*0.34u+max(0,((units)-2)/2)*0.38u):((units*0.6u)/(units))*(0.34u+((units)-1)/2*0.38u)' ad='floor((units)/2)*2==(units)?((units*0.6u)/(units))*0.38u/2*(units):((units*0.6u)/(units))*(0.34u+((units)-1)/2*0.38u)' ps='floor((units)/2)*2==(units)?2*(((units*0.6u)/(units))*(2+max((units)-2,0)/2)+2*0.34u+max((units)-2,0)/2*0.38u):2*(((units*0.6u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' pd='floor((units)/2)*2==(units)?(((units*0.6u)/(units))+0.38u)*(units):2*(((units*0.6u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
 C {lab_pin.sym} 780 -380 0 1 {name=l51 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 820 -380 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -320 0 0 {name=l53 sig_type=std_logic lab=f2c}
@@ -67,7 +67,7 @@ C {sg13g2_pr/rppd.sym} 820 490 0 0 {name=RN2 w=0.5u l=15u model=rppd body=vss sp
 C {lab_pin.sym} 820 460 0 0 {name=l66 sig_type=std_logic lab=sn2}
 C {sg13g2_pr/rppd.sym} 1220 -490 0 0 {name=RX1 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=units}
 C {lab_pin.sym} 1220 -460 0 0 {name=l68 sig_type=std_logic lab=sx1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -380 0 0 {name=MX1 w='units*1u' l=1u ng=units m=1 model=sg13_lv_pmos spiceprefix=X as='floor((units)/2)*2==(units)?((units*1u)/(units))*(2*0.34u+max(0,((units)-2)/2)*0.38u):((units*1u)/(units))*(0.34u+((units)-1)/2*0.38u)' ad='floor((units)/2)*2==(units)?((units*1u)/(units))*0.38u/2*(units):((units*1u)/(units))*(0.34u+((units)-1)/2*0.38u)' ps='floor((units)/2)*2==(units)?2*(((units*1u)/(units))*(2+max((units)-2,0)/2)+2*0.34u+max((units)-2,0)/2*0.38u):2*(((units*1u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' pd='floor((units)/2)*2==(units)?(((units*1u)/(units))+0.38u)*(units):2*(((units*1u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -380 0 0 {name=MX1 w='units*0.6u' l=0.6u ng=units m=1 model=sg13_lv_pmos spiceprefix=X as='floor((units)/2)*2==(units)?((units*0.6u)/(units))*(2*0.34u+max(0,((units)-2)/2)*0.38u):((units*0.6u)/(units))*(0.34u+((units)-1)/2*0.38u)' ad='floor((units)/2)*2==(units)?((units*0.6u)/(units))*0.38u/2*(units):((units*0.6u)/(units))*(0.34u+((units)-1)/2*0.38u)' ps='floor((units)/2)*2==(units)?2*(((units*0.6u)/(units))*(2+max((units)-2,0)/2)+2*0.34u+max((units)-2,0)/2*0.38u):2*(((units*0.6u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' pd='floor((units)/2)*2==(units)?(((units*0.6u)/(units))+0.38u)*(units):2*(((units*0.6u)/(units))*(((units)-1)/2+1)+0.34u+((units)-1)/2*0.38u)' format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
 C {lab_pin.sym} 1180 -380 0 1 {name=l70 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1220 -380 0 0 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -320 0 0 {name=l72 sig_type=std_logic lab=xp}
@@ -86,7 +86,7 @@ C {sg13g2_pr/rppd.sym} 1220 490 0 0 {name=RX2 w=0.5u l=15u model=rppd body=vss s
 C {lab_pin.sym} 1220 460 0 0 {name=l85 sig_type=std_logic lab=sx2}
 C {sg13g2_pr/rppd.sym} 1620 -490 0 0 {name=RZ1 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m='zratio*units'}
 C {lab_pin.sym} 1620 -460 0 0 {name=l87 sig_type=std_logic lab=sz1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -380 0 0 {name=MZ1 w='zratio*units*1u' l=1u ng='zratio*units' m=1 model=sg13_lv_pmos spiceprefix=X as='floor((zratio*units)/2)*2==(zratio*units)?((zratio*units*1u)/(zratio*units))*(2*0.34u+max(0,((zratio*units)-2)/2)*0.38u):((zratio*units*1u)/(zratio*units))*(0.34u+((zratio*units)-1)/2*0.38u)' ad='floor((zratio*units)/2)*2==(zratio*units)?((zratio*units*1u)/(zratio*units))*0.38u/2*(zratio*units):((zratio*units*1u)/(zratio*units))*(0.34u+((zratio*units)-1)/2*0.38u)' ps='floor((zratio*units)/2)*2==(zratio*units)?2*(((zratio*units*1u)/(zratio*units))*(2+max((zratio*units)-2,0)/2)+2*0.34u+max((zratio*units)-2,0)/2*0.38u):2*(((zratio*units*1u)/(zratio*units))*(((zratio*units)-1)/2+1)+0.34u+((zratio*units)-1)/2*0.38u)' pd='floor((zratio*units)/2)*2==(zratio*units)?(((zratio*units*1u)/(zratio*units))+0.38u)*(zratio*units):2*(((zratio*units*1u)/(zratio*units))*(((zratio*units)-1)/2+1)+0.34u+((zratio*units)-1)/2*0.38u)' format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -380 0 0 {name=MZ1 w='zratio*units*0.6u' l=0.6u ng='zratio*units' m=1 model=sg13_lv_pmos spiceprefix=X as='floor((zratio*units)/2)*2==(zratio*units)?((zratio*units*0.6u)/(zratio*units))*(2*0.34u+max(0,((zratio*units)-2)/2)*0.38u):((zratio*units*0.6u)/(zratio*units))*(0.34u+((zratio*units)-1)/2*0.38u)' ad='floor((zratio*units)/2)*2==(zratio*units)?((zratio*units*0.6u)/(zratio*units))*0.38u/2*(zratio*units):((zratio*units*0.6u)/(zratio*units))*(0.34u+((zratio*units)-1)/2*0.38u)' ps='floor((zratio*units)/2)*2==(zratio*units)?2*(((zratio*units*0.6u)/(zratio*units))*(2+max((zratio*units)-2,0)/2)+2*0.34u+max((zratio*units)-2,0)/2*0.38u):2*(((zratio*units*0.6u)/(zratio*units))*(((zratio*units)-1)/2+1)+0.34u+((zratio*units)-1)/2*0.38u)' pd='floor((zratio*units)/2)*2==(zratio*units)?(((zratio*units*0.6u)/(zratio*units))+0.38u)*(zratio*units):2*(((zratio*units*0.6u)/(zratio*units))*(((zratio*units)-1)/2+1)+0.34u+((zratio*units)-1)/2*0.38u)' format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
 C {lab_pin.sym} 1580 -380 0 1 {name=l89 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1620 -380 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -320 0 0 {name=l91 sig_type=std_logic lab=zp}
@@ -214,8 +214,9 @@ T {cccii: balanced differential-pair CCCII slice, 50 uS per unit, i_z = zratio i
 T {Every copy is a finger-for-finger multiple of its diode: same W, L and degeneration resistor per finger.} -300 -650 0 0 0.22 0.22 {}
 T {RD1, RD2: rppd 0.5u/30u per finger,
 about 50 mV, quiets the mirrors} 60 -520 0 0 0.16 0.16 {}
-T {MD1, MD2: diodes 1u/1u per finger,
-W/L 1 leaves the cascode room at fast_hot} 60 -410 0 0 0.16 0.16 {}
+T {MD1, MD2: diodes 0.6u/0.6u per finger,
+W/L 1 leaves the cascode room at fast_hot,
+small gate area keeps d1, d2 fast} 60 -410 0 0 0.16 0.16 {}
 T {MDC1, MDC2: low-voltage cascodes 4u/0.5u,
 so every copy sees its diode's vds} 60 -290 0 0 0.16 0.16 {}
 T {MY, MX: pair 2u/0.5u per unit, gm 50 uS

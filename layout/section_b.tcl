@@ -537,7 +537,7 @@ proc slice_rows {u z} {
     set pk [device p 0.5 1]
     set pl [device p 0.3 0.13]
     set pc [device p 4 0.5]
-    set pm [device p 1 1]
+    set pm [device p 0.6 0.6]
 
     set rows {}
     # degeneration of the NMOS mirror
