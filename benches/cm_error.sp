@@ -3,8 +3,9 @@
 .param band=0 trim_code=16
 .param units={band==0 ? 2 : band==1 ? 3 : band==2 ? 4 : 6}
 
-* Z ratios that end on one node of each pair; benches/cm_error_post.py checks them against the sections
-.param nz_abp=7 nz_alp=1 nz_bbp=4 nz_blp=1
+* Z ratios that end on one node of each pair; benches/cm_error_post.py checks them against the sections.
+* Section A's input bank counts at 4.5 in every band, a little above the 4.33 of its 6 MHz band.
+.param nz_abp=6.5 nz_alp=1 nz_bbp=4 nz_blp=1
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -24,6 +24,10 @@ SECTIONS = ("cells/section_a.spice", "cells/section_b.spice")
 SWEEPS = ("push", "pull")
 
 
+# a split bank's zratio is that of its 2- and 4-unit slices
+BANKS = ("cccii_bank", "cccii_bank_split")
+
+
 def z_ratios():
     """Sum of the Z ratios of the slice banks whose Z port is on each node, from the section netlists."""
     totals = {}
@@ -37,8 +41,8 @@ def z_ratios():
                 subckt = words[1].lower()
             elif words[0].lower() == ".ends":
                 subckt = None
-            elif subckt and "cccii_bank" in (word.lower() for word in words):
-                nodes = words[1:words.index(next(w for w in words if w.lower() == "cccii_bank"))]
+            elif subckt and any(word.lower() in BANKS for word in words):
+                nodes = words[1:words.index(next(w for w in words if w.lower() in BANKS))]
                 ratio = re.search(r"zratio\s*=\s*([\d.]+)", line, re.I)
                 key = (subckt, nodes[2].lower())
                 totals[key] = totals.get(key, 0.0) + (float(ratio.group(1)) if ratio else 1.0)

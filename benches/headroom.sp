@@ -21,7 +21,7 @@ ezp zp 0 vol='v(vcm) + swing'
 ezn zn 0 vol='v(vcm) - swing'
 xf y x zp vbn vbp vcasn vcasp vcmfb vdd vdd 0 vdd vss cccii_bank zratio=1
 xb y x zn vbn vbp vcasn vcasp vcmfb vdd vdd 0 vdd vss cccii_bank zratio=2
-xi y x zp vbn vbp vcasn vcasp vcmfb vdd vdd 0 vdd vss cccii_bank zratio=5
+xi y x zp vbn vbp vcasn vcasp vcmfb vdd vdd 0 vdd vss cccii_bank_split zratio=4.5 zratio1=4
 
 .include ../cells/bias_loop.spice
 .include ../cells/cccii_bank.spice

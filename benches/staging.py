@@ -269,6 +269,10 @@ def stage_nodesets(folder, lines, bands):
     # The transient op of some mismatch samples stops with "timestep too small"; 1 fF from every node to
     # ground carries it through and leaves the DC solution as it is.
     methods.append([CSHUNT, FALLBACK, "op"])
+    # At 27 C the held op can also stop where it converges at 85 C (tt, section A's split input bank), so
+    # the last try sweeps the temperature down from there.
+    if temperature == 27:
+        methods.append([FALLBACK, "dc temp 85 27 -7.25"])
     # A node that a source holds against ground needs no node set, and KLU refuses one on a node that
     # nothing else touches.
     held_nodes = grounded_source_nodes(lines)

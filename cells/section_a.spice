@@ -10,17 +10,19 @@ xf2 bp_n bp_p lp_n vbn vbp vcasn vcasp vcmfb_lp en2 en1 en0 vdd vss cccii_bank z
 xb1 lp_p xfb bp_n vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank zratio=2
 xb2 lp_n xfb bp_p vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank zratio=2
 
-* input pair, Z ratio twice the peak gain, raised 21 % for the input coupling and Q losses
-xi1 in_p xin bp_p vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank zratio=5.0
-xi2 in_n xin bp_n vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank zratio=5.0
+* input pair, Z ratio twice the peak gain, raised 9 % for the input coupling and Q losses. The unit
+* slice cannot take 4.5 as whole fingers and has 4, so the 6 MHz band (1 + 2 units) runs at 4.33,
+* where the channel measured 0.2 to 0.4 dB above the other bands.
+xi1 in_p xin bp_p vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank_split zratio=4.5 zratio1=4
+xi2 in_n xin bp_n vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank_split zratio=4.5 zratio1=4
 
 * integrator capacitors, floating
 xcbp bp_p bp_n cap_cmim w=98.94u l=98.94u
 xclp lpc_p lpc_n cap_cmim w=32.13u l=32.13u
 
 * lead resistors with C_LP against the slices' excess phase
-xrlp lp_p lpc_p vss rppd w=1u l=5.25u b=0 m=1
-xrln lp_n lpc_n vss rppd w=1u l=5.25u b=0 m=1
+xrlp lp_p lpc_p vss rppd w=1u l=2.5u b=0 m=1
+xrln lp_n lpc_n vss rppd w=1u l=2.5u b=0 m=1
 
 * tied X nodes held down for the follower loops, each through a series resistor whose zero
 * below the loops' crossing keeps their phase margin in the 12 MHz band

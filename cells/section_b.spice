@@ -21,8 +21,8 @@ xcbp2 bp_n bp_p cap_cmim w=38.00u l=90.31u
 xclp lpc_p lpc_n cap_cmim w=25.31u l=25.31u
 
 * lead resistors with C_LP against the slices' excess phase, sized on the extracted section
-xrlp lp_p lpc_p vss rppd w=1u l=11.9u b=0 m=1
-xrln lp_n lpc_n vss rppd w=1u l=11.9u b=0 m=1
+xrlp lp_p lpc_p vss rppd w=1u l=8.5u b=0 m=1
+xrln lp_n lpc_n vss rppd w=1u l=8.5u b=0 m=1
 
 * tied X nodes held down for the follower loops, each through a series resistor whose zero
 * below the loops' crossing keeps their phase margin in the 12 MHz band; larger here than in

@@ -279,6 +279,39 @@ nets of the extraction (xcore_xfb). The ac bench at tt reads gain 0.451 to 0.998
 (``signoff sim`` on 74fd8c4's configuration), and takes 432 s of CPU, because each band's AC runs on the
 flat extraction with the default solver.
 
+The PMOS mirror gates set most of the excess phase
+--------------------------------------------------
+
+The lead resistors of both sections were cancelling an excess phase so large that Q hung on it. With the
+leads shorted in a scratch copy of the extracted section B (fast_hot, trim code 28, where f0 is near
+nominal), Q read 4.68, 8.13, 15.19 and 11.25 in the four bands, against 2.99 to 4.60 with the 11.9 um leads.
+A lead that cancels that much cannot hold Q once the slices' speed moves with the corner and the trim code,
+and the section B row failed at fast_hot for that reason.
+
+We edited the device sizes in copies of that extracted netlist to find where the phase sits (fast_hot,
+code 28, Q in the 12 MHz band): the PMOS mirror degeneration halved gave 4.13 from 4.60, the NMOS mirror at
+L 0.5 um 3.98, a 100 pF capacitor on each tied X node 4.61 (so the follower loops are not the cause), and
+the PMOS mirror at L 0.5 um 2.70. The gates d1 and d2, which the degenerated diodes drive through about
+30 kOhm, are the slow nodes. On the slice bench (tt, 7 uA tail) the Z-port phase at 14 MHz was -9.50
+degrees with 1u/1u mirror fingers, -6.14 with 1u/0.5u, -6.27 with 0.6u/0.6u and -5.70 with 0.5u/0.5u,
+and the noise 47.0, 51.0, 52.2 and 55.5 nV/rtHz. 1u/0.5u left the PMOS cascodes of the diodes 158 mV short
+of saturation at fast_hot (headroom bench), because the diode's lower vsg no longer covers the cascode,
+while 0.6u/0.6u keeps W/L 1 and the headroom of the 1u/1u mirrors (worst -117.5 mV at fast_hot, as
+before). The slices now have 0.6u/0.6u mirror fingers, drawn so in section B.
+
+With less phase to cancel, the leads went down to 8.5 um in section B (sized on its new extraction) and
+2.5 um in section A (schematic). The section B row now reads Q 2.716 to 2.888 at tt, 2.662 to 2.866 at
+slow_cold and 2.773 to 3.137 at fast_hot (``signoff sim`` of section_b_ac on the change), all within the row.
+Section A's Q in a scratch copy of the section B bench reads 2.82 to 2.89 at tt. The better Q raised the
+channel gain by about 0.4 dB, so section A's input bank went from Z ratio 5 to 4.5, with 4 on its unit
+slice, which cannot take 4.5 as whole fingers (cccii_bank_split). At trim code 16 the ac bench then reads
+gain 0.516 to 0.825 dB at fast_hot and -0.540 to -0.046 dB at slow_cold.
+
+The spread that is left comes with the trim code. In the same scratch runs with the 9 um lead, section B's Q
+at the code that puts f0 on nominal reads 2.88 to 3.52 at fast_hot (code 28) and 2.21 to 2.59 at slow_cold
+(code 3), because the slices' currents, and so their speed, follow the trim code. The f0 spread between the
+bands also changed, and the band controller's offset for the 12 MHz band went from 3 to 2 codes.
+
 The tied X follower loops had 20 degrees in the 12 MHz band
 -----------------------------------------------------------
 
@@ -365,6 +398,13 @@ already solved did not help sample 2. A shunt of 1 fF from every node to ground 
 and is now the last attempt, since it leaves the DC solution as it is. Sample 2 still stops with it. We have
 not checked whether these are the samples whose common-mode correction runs out of range (the
 cm_error_mismatch row), where the held op may have no solution near vcm.
+
+With section A's split input bank (Z ratio 4.5, 4 on the unit slice) the held op of band 0 at tt stopped in
+every attempt, and with a uniform Z ratio of 4 as well, while Z ratio 5 converged (scratch copies of the
+stage deck of the ac bench on that change). A smaller transient step (10 ns), a longer transient op (80 us),
+a shunt of 10 fF, rshunt of 1 GOhm and the plain solver all stopped too. The same deck converges at 85 C, and
+a sweep of the temperature from 85 C down to 27 C carries it to the op at 27 C, so that sweep is now the
+held op's last attempt at 27 C.
 
 Benches that stopped in the CI run on 702740d
 ---------------------------------------------

@@ -36,7 +36,7 @@ module band_control (
     localparam logic [4:0] TapOffsetBand0 = 5'd0;
     localparam logic [4:0] TapOffsetBand1 = 5'd1;
     localparam logic [4:0] TapOffsetBand2 = 5'd1;
-    localparam logic [4:0] TapOffsetBand3 = 5'd3;
+    localparam logic [4:0] TapOffsetBand3 = 5'd2;
 
     // Pin synchroniser
     always_ff @(posedge clk or negedge rst_n) begin

@@ -45,7 +45,7 @@ module tb_band_control;
             2'd0:    return 0;
             2'd1:    return 1;
             2'd2:    return 1;
-            default: return 3;
+            default: return 2;
         endcase
     endfunction
 
