@@ -177,6 +177,78 @@ saved. A mend will also have to leave vbn where the kick put it at the release, 
 down to the release supply. Neither was tried, the circuit is unchanged, and slow_cold, fast_hot, the
 loop, replica and ac benches were not run for these attempts.
 
+A second round of scratch decks on 4bf59fd confirmed the o1 cause. In the loop alone at tt with the 100 us
+ramp, the first release comes at 41.36 us (0.496 V) with x 26 mV above tap, and still vbn climbs from
+0.225 V to 0.41 V within 0.6 us while o1 rises from ground to 0.15 V. That run ends latched at the full
+supply (vbn 1.2 V, vcm 0.234 V, x 2 mV), where sense still carries 0.6 uA, so the kick never returns.
+
+We then swept vbn with the start-up removed and hold low (tt, loop opened at the amplifier's output) to
+find the supply below which the loop has no operating point at all:
+
+======  ===============  ===============  ==================
+supply  lower crossing   upper crossing   largest x - tap
+======  ===============  ===============  ==================
+0.8 V   none             none             -5 mV at vbn 0.38 V
+0.9 V   0.355 V          0.49 V           13 mV
+1.0 V   0.35 V           0.545 V          37 mV
+1.2 V   0.345 V          0.645 V          92 mV
+======  ===============  ===============  ==================
+
+At 0.8 V the replica's common source sits at 90 mV with vbn at 0.35 V, so its tails are already in triode
+and every release below about 0.85 V runs into the latch whatever the amplifier does. Three circuits
+were tried on top of this. Each was simulated in the loop alone (bias_loop.spice with the leaf cells,
+100 fF on vbn, vbp and vcm, the bench's tail monitor, uic) and in the startup bench's own deck with the
+cells replaced. For the signoff sim rows, circuit 1 was drawn into cells/bias_amp.sch and
+cells/startup.sch on 4bf59fd.
+
+1. The amplifier's MHO ties o1 to out during hold instead of grounding it, so M6 runs as a diode beside
+   the kick and the output stage comes out of hold at the vbn the kick has set. MKT shrinks from three
+   fingers to one, which keeps the kick diode near 1.5 unit tails. MRT, a 1u/1u tail copy on vbn with
+   its always-on switch, pulls on sense beside MR1 as before.
+2. As 1, with two more inverters after MIP and MIN, so that kick switches sharply at low supply.
+3. As 1, with MRT widened to 1.5u.
+
+=====================================  =========================================================
+run                                    result
+=====================================  =========================================================
+1, loop alone, 1 us ramp               settles in 2.42 us (tt), 3.96 us (slow_cold), 4.14 us
+                                       (fast_hot)
+1, loop alone, 100 us ramp             settles in 6.43 us (tt), 7.82 us (slow_cold), 5.73 us
+                                       (fast_hot). kick changes state 103 times at tt (the last
+                                       at 0.90 V), releases once at slow_cold (0.88 V) and
+                                       changes state 611 times at fast_hot (the last at 1.04 V)
+1, startup bench (signoff sim)         1 us ramp 5.87 us (tt), 10.37 us (slow_cold, against 9.68 us
+                                       before), 4.12 us (fast_hot). 100 us ramp stops at 56.24 us
+                                       (tt, 0.675 V), 75.07 us (slow_cold) and 34.50 us (fast_hot)
+1, loop bench at tt (signoff sim)      100.49 to 100.66 degrees
+2, loop alone, tt, 100 us ramp         first release at 55.3 us (0.66 V), then kick oscillates
+                                       with a period of about 250 ns, stops at 68.06 us (0.82 V)
+2, startup deck, tt, 100 us ramp       stops on the first release edge at 54.70 us (0.656 V)
+3, loop alone, tt, 100 us ramp         never releases, vbn held at 0.322 V at 1.2 V (the bench's
+                                       4.55 us is the steady kicked state)
+3, startup deck, tt, 100 us ramp       runs through, releases near 92 us (1.1 V), settles in
+                                       10.87 us
+=====================================  =========================================================
+
+With the o1 tie the release no longer jerks vbn, and the tail copy catches every later latch, so the
+loop alone now ends regulating at every corner. It still releases first near 0.68 V at tt, where it has
+no operating point, and kick then oscillates until the supply reaches about 0.9 V. The whole deck stops
+on that first release. In the startup bench with circuit 1, sense hangs at the inverter's threshold
+(0.25 to 0.33 V) for 2 us while kick sags from 0.65 V to 0.59 V, and the run stops there. The loop alone
+passes the same sag.
+
+The three runs show why a tail copy alone cannot qualify the release. In the kicked state the two sense
+fingers carry about 0.47 of a kicked tail and MRT a quarter, the divider sinks MR1 and MR2 take much of
+the rest, and all of them scale with the divider current. The release supply is therefore set by a
+small margin. Between MRT at 1u and 1.5u it moves from 0.68 V to never in the loop alone, and to 1.1 V
+with the sections, whose load keeps vcm about 40 mV higher during the kick. The test also runs at half the
+final current, where the replica still has headroom well below the supply at which an operating point
+exists. A release that waits for that supply must look at the replica's headroom at its final current,
+for example with a probe leg of the PMOS side, pair and tail run at twice the kicked current density.
+None of the three circuits is in, because circuit 1 also pushes the 1 us ramp at slow_cold past its
+limit, and the startup row stays open. The ac, replica and function benches were not run for these
+circuits.
+
 The slow_cold operating points stop
 -----------------------------------
 
