@@ -89,7 +89,8 @@ what that run gave. Runs named "slice bench" or "replica bench" are the block be
      - Every copy is a finger multiple of its diode, same finger width and L, degeneration as unit rppd
        resistors, low-voltage cascodes on the diodes as on the copies
      - Slice bench (``signoff sim ... slice``): i_z/i_x 1.0009 at 14 MHz, Z-port phase -9.5 degrees at
-       tt, -9.0 at slow_cold, -10.6 at fast_hot (commit b97b24c)
+       tt, -9.0 at slow_cold, -10.6 at fast_hot (commit b97b24c). With 0.6u/0.6u mirror fingers: i_z/i_x
+       1.0006, Z-port phase -6.27, -5.99 and -7.15 degrees (commit 304a859)
    * - The correction range and the error amplifier's gain left 160 mV of common-mode error
      - blocks every row at slow_cold and fast_hot
      - Integrating error amplifier into a high-impedance vcmfb (cmfb.sch); fixed source 20 % of the Z bias
