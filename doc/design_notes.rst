@@ -434,6 +434,20 @@ Removing the largest coupling onto a tied node (146 fF from lp_p to the input pa
 edited extraction changed no margin. The runs on the schematic and on edited extractions were scratch
 runs of the tied_x bench and its post script.
 
+The slices leave saturation at ss, 1.14 V and 85 C
+-------------------------------------------------
+
+The trim bench at slow_cold (ss, 1.14 V) picks code 4 and then reads f0 1.3 to 5.3 MHz at 85 C, 56 to 67 %
+below nominal (``signoff sim`` trim on 304a859). The bias loop still regulates there (x on the tap within
+0.6 mV, vbn 0.422 V, vbp 0.505 V), but in a scratch operating point of section B on those bias lines every
+signal device of a slice is out of saturation: the PMOS diode gates d1 sit at 0.23 V, vcasp at 0.10 V,
+the pair 93 mV and the tail 52 mV below saturation. At ss and 85 C the servoed gm needs so much current
+that the PMOS mirrors of W/L 1 take most of the 1.14 V. The same run reads f0 3.1 to 4.4 % low at -40 C and
+7.0 to 8.3 % low at 27 C, although the search chose code 4 with a predicted worst error of 7.5 %. We take
+that to be the same loss of headroom setting in, but did not check it at 27 C. It is the headroom row's case at its worst, and it is not mended. A mend needs the
+PMOS side to carry the slow, hot current with less vsg, either wider mirrors with a cascode line that
+follows them or a lower current density in the whole slice, and both change the drawing of section B.
+
 The bands' f0 spread beats one trim code
 ----------------------------------------
 
