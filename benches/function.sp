@@ -1,6 +1,6 @@
 * Whole filter from power-up: the controller steps through the four bands, a tone at each nominal f0
 
-.param trim_code=16 tone=10m t_reset=1.5u t_band1=9u t_band2=13.5u t_band3=18u t_stop=22u burst=0.6u
+.param trim_code=16 tone=10m t_reset=1.5u t_band1=9u t_band2=11.5u t_band3=14u t_stop=16.5u
 
 * supply ramp from zero, 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -16,30 +16,19 @@ vb1 b1_drv 0 pwl(0 0 {t_band2} 0 {t_band2+1n} {vdd})
 rb0 b0_drv band0 1k
 rb1 b1_drv band1 1k
 
-* 20 MHz clock, 12 cycles after each band change, 1 ns edges (points typed out by
-* benches/clock_pwl.py 12 9000 13500 18000)
+* 20 MHz clock, 6 cycles after each band change, one more than the controller takes to load the enables,
+* 1 ns edges (points typed out by benches/clock_pwl.py 6 9000 11500 14000)
 vclk clk_drv 0 pwl(0.000n 0 9000.000n 0 9001.000n {vdd*1} 9025.000n {vdd*1} 9026.000n 0 9050.000n 0 9051.000n
 + {vdd*1} 9075.000n {vdd*1} 9076.000n 0 9100.000n 0 9101.000n {vdd*1} 9125.000n {vdd*1} 9126.000n 0 9150.000n
 + 0 9151.000n {vdd*1} 9175.000n {vdd*1} 9176.000n 0 9200.000n 0 9201.000n {vdd*1} 9225.000n {vdd*1} 9226.000n
-+ 0 9250.000n 0 9251.000n {vdd*1} 9275.000n {vdd*1} 9276.000n 0 9300.000n 0 9301.000n {vdd*1} 9325.000n
-+ {vdd*1} 9326.000n 0 9350.000n 0 9351.000n {vdd*1} 9375.000n {vdd*1} 9376.000n 0 9400.000n 0 9401.000n
-+ {vdd*1} 9425.000n {vdd*1} 9426.000n 0 9450.000n 0 9451.000n {vdd*1} 9475.000n {vdd*1} 9476.000n 0 9500.000n
-+ 0 9501.000n {vdd*1} 9525.000n {vdd*1} 9526.000n 0 9550.000n 0 9551.000n {vdd*1} 9575.000n {vdd*1} 9576.000n
-+ 0 13500.000n 0 13501.000n {vdd*1} 13525.000n {vdd*1} 13526.000n 0 13550.000n 0 13551.000n {vdd*1} 13575.000n
-+ {vdd*1} 13576.000n 0 13600.000n 0 13601.000n {vdd*1} 13625.000n {vdd*1} 13626.000n 0 13650.000n 0 13651.000n
-+ {vdd*1} 13675.000n {vdd*1} 13676.000n 0 13700.000n 0 13701.000n {vdd*1} 13725.000n {vdd*1} 13726.000n 0
-+ 13750.000n 0 13751.000n {vdd*1} 13775.000n {vdd*1} 13776.000n 0 13800.000n 0 13801.000n {vdd*1} 13825.000n
-+ {vdd*1} 13826.000n 0 13850.000n 0 13851.000n {vdd*1} 13875.000n {vdd*1} 13876.000n 0 13900.000n 0 13901.000n
-+ {vdd*1} 13925.000n {vdd*1} 13926.000n 0 13950.000n 0 13951.000n {vdd*1} 13975.000n {vdd*1} 13976.000n 0
-+ 14000.000n 0 14001.000n {vdd*1} 14025.000n {vdd*1} 14026.000n 0 14050.000n 0 14051.000n {vdd*1} 14075.000n
-+ {vdd*1} 14076.000n 0 18000.000n 0 18001.000n {vdd*1} 18025.000n {vdd*1} 18026.000n 0 18050.000n 0 18051.000n
-+ {vdd*1} 18075.000n {vdd*1} 18076.000n 0 18100.000n 0 18101.000n {vdd*1} 18125.000n {vdd*1} 18126.000n 0
-+ 18150.000n 0 18151.000n {vdd*1} 18175.000n {vdd*1} 18176.000n 0 18200.000n 0 18201.000n {vdd*1} 18225.000n
-+ {vdd*1} 18226.000n 0 18250.000n 0 18251.000n {vdd*1} 18275.000n {vdd*1} 18276.000n 0 18300.000n 0 18301.000n
-+ {vdd*1} 18325.000n {vdd*1} 18326.000n 0 18350.000n 0 18351.000n {vdd*1} 18375.000n {vdd*1} 18376.000n 0
-+ 18400.000n 0 18401.000n {vdd*1} 18425.000n {vdd*1} 18426.000n 0 18450.000n 0 18451.000n {vdd*1} 18475.000n
-+ {vdd*1} 18476.000n 0 18500.000n 0 18501.000n {vdd*1} 18525.000n {vdd*1} 18526.000n 0 18550.000n 0 18551.000n
-+ {vdd*1} 18575.000n {vdd*1} 18576.000n 0)
++ 0 9250.000n 0 9251.000n {vdd*1} 9275.000n {vdd*1} 9276.000n 0 11500.000n 0 11501.000n {vdd*1} 11525.000n
++ {vdd*1} 11526.000n 0 11550.000n 0 11551.000n {vdd*1} 11575.000n {vdd*1} 11576.000n 0 11600.000n 0 11601.000n
++ {vdd*1} 11625.000n {vdd*1} 11626.000n 0 11650.000n 0 11651.000n {vdd*1} 11675.000n {vdd*1} 11676.000n 0
++ 11700.000n 0 11701.000n {vdd*1} 11725.000n {vdd*1} 11726.000n 0 11750.000n 0 11751.000n {vdd*1} 11775.000n
++ {vdd*1} 11776.000n 0 14000.000n 0 14001.000n {vdd*1} 14025.000n {vdd*1} 14026.000n 0 14050.000n 0 14051.000n
++ {vdd*1} 14075.000n {vdd*1} 14076.000n 0 14100.000n 0 14101.000n {vdd*1} 14125.000n {vdd*1} 14126.000n 0
++ 14150.000n 0 14151.000n {vdd*1} 14175.000n {vdd*1} 14176.000n 0 14200.000n 0 14201.000n {vdd*1} 14225.000n
++ {vdd*1} 14226.000n 0 14250.000n 0 14251.000n {vdd*1} 14275.000n {vdd*1} 14276.000n 0)
 rclk clk_drv clk 1k
 
 * trim pins, code 16
@@ -89,7 +78,7 @@ xdut in_p in_n out_p out_n band1 band0 t4 t3 t2 t1 t0 clk rst_n vdd vss filter
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 22u uic
+tran 2n 16.5u uic
 let vin = v(in_p)-v(in_n)
 let vout = v(out_p)-v(out_n)
 wrdata function.txt vin vout

@@ -91,3 +91,25 @@ def tone_amplitude(t, v, frequency, t_start, t_stop):
         raise MeasureError(f"only {last - first} samples in the fit window")
     amplitude, _ = fit_tone(t[first:last], v[first:last], frequency)
     return amplitude
+
+
+def settled_gain_db(t, v_in, v_out, frequency, t_start, t_stop, drift_db):
+    """Gain in dB of the tone from v_in to v_out over [t_start, t_stop].
+
+    The gains over the two halves of the window must agree within drift_db. A window that still holds the
+    output's settling then fails instead of giving a figure.
+    """
+    drift_db = finite_number(drift_db, "drift_db")
+    if drift_db <= 0:
+        raise MeasureError("drift_db must be positive")
+
+    def gain(start, stop):
+        return 20 * np.log10(tone_amplitude(t, v_out, frequency, start, stop)
+                             / tone_amplitude(t, v_in, frequency, start, stop))
+
+    middle = (t_start + t_stop) / 2
+    first, second = gain(t_start, middle), gain(middle, t_stop)
+    if abs(second - first) > drift_db:
+        raise MeasureError(f"gain moves from {first:.3f} to {second:.3f} dB across the window from "
+                           f"{t_start:g} to {t_stop:g} s, so the output has not settled")
+    return gain(t_start, t_stop)

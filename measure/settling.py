@@ -50,7 +50,8 @@ def envelope_settle_time(
     five periods of the tone). It must lie within expected_tolerance_db of
     expected_amplitude, the amplitude that the new state should give. A record
     judged only against its own end reads as settled when nothing switched at
-    all, for example a band that stayed where it was.
+    all, for example a band that stayed where it was. The envelope must settle
+    before the final window begins, otherwise the record is too short.
     """
     t = finite_array(t, "t")
     v = finite_array(v, "v")
@@ -103,4 +104,11 @@ def envelope_settle_time(
     before, after = error_db[last_out], error_db[last_out + 1]
     fraction = (before - tolerance_db) / (before - after)
     settle = times[last_out] + fraction * (times[last_out + 1] - times[last_out])
+
+    # A final value fitted over a window that still holds the transient is no final value at all.
+    if settle > final_start:
+        raise MeasureError(
+            f"record too short: the envelope settles {settle - t_event:.3g} s after the event, inside the "
+            f"final window, which starts {final_start - t_event:.3g} s after it"
+        )
     return float(settle - t_event)

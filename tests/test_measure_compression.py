@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.compression import one_db_input, one_db_input_or_largest, tone_amplitude
+from measure.compression import one_db_input, one_db_input_or_largest, settled_gain_db, tone_amplitude
 
 STEPS = np.arange(5e-3, 100.1e-3, 5e-3)
 
@@ -113,3 +113,33 @@ def test_tone_amplitude_bad_window():
         tone_amplitude(t[::20], v[::20], frequency, 0.5e-6, 0.75e-6)
     with pytest.raises(MeasureError):
         tone_amplitude(t, v[:-1], frequency, 0.5e-6, 1.5e-6)
+
+
+def test_settled_gain():
+    frequency = 4e6
+    t = non_uniform_time(frequency, 3e-6)
+    v_in = 0.01 * np.sin(2 * np.pi * frequency * t)
+    v_out = 0.6 + 0.0108 * np.sin(2 * np.pi * frequency * t - 0.7)
+    gain = settled_gain_db(t, v_in, v_out, frequency, 1.5e-6, 2.9e-6, drift_db=0.1)
+    assert gain == pytest.approx(20 * np.log10(1.08), abs=1e-3)
+
+
+def test_settling_window_is_refused():
+    # output envelope still falling by about 0.13 dB from the first half of the window to the second
+    frequency = 4e6
+    t = non_uniform_time(frequency, 3e-6)
+    v_in = 0.01 * np.sin(2 * np.pi * frequency * t)
+    envelope = 0.01 * (1 + 0.2 * np.exp(-t / 1e-6))
+    v_out = envelope * np.sin(2 * np.pi * frequency * t)
+    with pytest.raises(MeasureError, match="has not settled"):
+        settled_gain_db(t, v_in, v_out, frequency, 1.5e-6, 2.9e-6, drift_db=0.1)
+    assert settled_gain_db(t, v_in, v_out, frequency, 1.5e-6, 2.9e-6, drift_db=0.5) > 0
+
+
+def test_settled_gain_bad_drift():
+    frequency = 4e6
+    t = non_uniform_time(frequency, 3e-6)
+    v = np.sin(2 * np.pi * frequency * t)
+    for drift in (0.0, -0.1, np.nan):
+        with pytest.raises(MeasureError):
+            settled_gain_db(t, v, v, frequency, 1.5e-6, 2.9e-6, drift_db=drift)

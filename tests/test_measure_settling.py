@@ -111,6 +111,24 @@ def test_record_too_short():
         envelope_settle_time(t, v, FREQUENCY, 2e-6, 0.5)
 
 
+def ramped_tone(t, ramp_start, ramp_end, final):
+    # amplitude falls linearly from 1.0 to final between the two times
+    amplitude = np.interp(t, [ramp_start, ramp_end], [1.0, final])
+    return amplitude * np.sin(2 * np.pi * FREQUENCY * t + 0.4)
+
+
+def test_settling_inside_final_window_is_refused():
+    # a late fall from 3.5 to 4.1 us enters 1 dB of its end value inside the last microsecond
+    t = non_uniform_time()
+    with pytest.raises(MeasureError, match="inside the final window"):
+        envelope_settle_time(t, ramped_tone(t, 3.5e-6, 4.1e-6, 0.3), FREQUENCY, EVENT, 0.3, final_window=1e-6)
+
+    # the same window passes a fall that ends at 3 us, which enters 1 dB of 0.5 at 2.76 us
+    entry = EVENT + (3e-6 - EVENT) * (1 - 2 * (10 ** (1 / 20) * 0.5 - 0.5))
+    settle = envelope_settle_time(t, ramped_tone(t, EVENT, 3e-6, 0.5), FREQUENCY, EVENT, 0.5, final_window=1e-6)
+    assert settle == pytest.approx(entry - EVENT, abs=20e-9)
+
+
 def test_bad_inputs():
     t = non_uniform_time()
     v = switched_tone(t, 1.0, 0.5)

@@ -1,0 +1,84 @@
+"""The band changes, tones and clock bursts of the whole-filter decks agree with their post scripts."""
+
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import function_post  # noqa: E402
+import switching_post  # noqa: E402
+from staging import logical_lines  # noqa: E402
+
+TONES = {0: 4e6, 1: 6e6, 2: 8e6, 3: 12e6}
+
+
+def deck(name):
+    return logical_lines((ROOT / "benches" / name).read_text())
+
+
+def seconds(text):
+    scale = {"n": 1e-9, "u": 1e-6}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def clock_bursts(lines):
+    comment = " ".join(line[1:] for line in lines if line.startswith("*"))
+    words = re.search(r"benches/clock_pwl\.py ([0-9 ]+)\)", comment).group(1).split()
+    return int(words[0]), [float(start) * 1e-9 for start in words[1:]]
+
+
+def stop_time(lines):
+    return seconds(next(line.split()[2] for line in lines if line.startswith("tran ")))
+
+
+def pin_changes(lines, name):
+    """Times at which one band pin's PWL starts a new level."""
+    line = next(line for line in lines if line.startswith(f"{name} "))
+    points = re.search(r"pwl\((.*)\)", line).group(1).split()
+    times = [seconds(point) for point in points[0::2]]
+    levels = points[1::2]
+    return [times[index] for index in range(1, len(times) - 1)
+            if levels[index] == levels[index - 1] and levels[index + 1] != levels[index]]
+
+
+def test_switching_pins_and_tone_follow_the_post():
+    lines = deck("switching.sp")
+    changes = sorted(set(pin_changes(lines, "vb1") + pin_changes(lines, "vb0")))
+    assert changes == pytest.approx(switching_post.CHANGES, abs=1e-12)
+
+    tone = next(line for line in lines if line.startswith("bsig "))
+    thresholds = [seconds(value) for value in re.findall(r"time < (\S+) \?", tone)]
+    assert thresholds == pytest.approx(switching_post.CHANGES, abs=1e-12)
+
+
+def test_switching_clocks_every_change():
+    lines = deck("switching.sp")
+    cycles, starts = clock_bursts(lines)
+    assert cycles >= 6
+    assert starts[1:] == pytest.approx(switching_post.CHANGES, abs=1e-12)
+
+
+def test_switching_records_hold_settling_and_final_window():
+    # every record must leave room for the 2 us limit to be missed rather than read
+    ends = list(switching_post.CHANGES[1:]) + [stop_time(deck("switching.sp"))]
+    for start, end in zip(switching_post.CHANGES, ends):
+        assert end - start >= switching_post.FINAL_WINDOW + 0.5e-6
+
+
+def test_function_windows_end_at_the_band_changes():
+    lines = deck("function.sp")
+    parameters = dict(re.findall(r"(\w+)=(\S+)", next(line for line in lines if line.startswith(".param"))))
+    changes = [seconds(parameters[name]) for name in ("t_band1", "t_band2", "t_band3", "t_stop")]
+    assert stop_time(lines) == pytest.approx(changes[-1], abs=1e-12)
+    for (band, tone, start, stop), change in zip(function_post.WINDOWS, changes):
+        assert tone == TONES[band]
+        assert stop == pytest.approx(change, abs=1e-12)
+        assert stop - start >= 4 / tone
+
+    cycles, starts = clock_bursts(lines)
+    assert cycles >= 6
+    assert starts == pytest.approx(changes[:3], abs=1e-12)
