@@ -8,46 +8,44 @@ vss vss 0 0
 vrst rst_drv 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rrst rst_drv rst_n 1k
 
-* band pins 3 0 3 1 0 3 2 0, changes every 3.2 us from 7 us, 1 ns edges
-vb1 b1_drv 0 pwl(0 {vdd*1} 7.0u {vdd*1} 7.001u {vdd*0} 10.2u {vdd*0} 10.201u {vdd*1} 13.4u {vdd*1} 13.401u {vdd*0} 19.8u {vdd*0} 19.801u {vdd*1} 26.2u {vdd*1} 26.201u {vdd*0})
-vb0 b0_drv 0 pwl(0 {vdd*1} 7.0u {vdd*1} 7.001u {vdd*0} 10.2u {vdd*0} 10.201u {vdd*1} 16.6u {vdd*1} 16.601u {vdd*0} 19.8u {vdd*0} 19.801u {vdd*1} 23.0u {vdd*1} 23.001u {vdd*0})
+* band pins 3 0 3 1 0 3 2 0, changes every 1.8 us from 7 us, 1 ns edges
+vb1 b1_drv 0 pwl(0 {vdd*1} 7.0u {vdd*1} 7.001u {vdd*0} 8.8u {vdd*0} 8.801u {vdd*1} 10.6u {vdd*1} 10.601u {vdd*0} 14.2u {vdd*0} 14.201u {vdd*1} 17.8u {vdd*1} 17.801u {vdd*0})
+vb0 b0_drv 0 pwl(0 {vdd*1} 7.0u {vdd*1} 7.001u {vdd*0} 8.8u {vdd*0} 8.801u {vdd*1} 12.4u {vdd*1} 12.401u {vdd*0} 14.2u {vdd*0} 14.201u {vdd*1} 16.0u {vdd*1} 16.001u {vdd*0})
 rb1 b1_drv band1 1k
 rb0 b0_drv band0 1k
 
 * 20 MHz clock, 6 cycles after reset and after each band change, one more than the controller takes to
-* load the enables, 1 ns edges (points typed out
-* by benches/clock_pwl.py 6 2000 7000 10200 13400 16600 19800 23000 26200)
-vclk clk_drv 0 pwl(0.000n 0 2000.000n 0 2001.000n {vdd*1} 2025.000n {vdd*1} 2026.000n 0 2050.000n 0
-+ 2051.000n {vdd*1} 2075.000n {vdd*1} 2076.000n 0 2100.000n 0 2101.000n {vdd*1} 2125.000n {vdd*1} 2126.000n 0
-+ 2150.000n 0 2151.000n {vdd*1} 2175.000n {vdd*1} 2176.000n 0 2200.000n 0 2201.000n {vdd*1} 2225.000n {vdd*1}
-+ 2226.000n 0 2250.000n 0 2251.000n {vdd*1} 2275.000n {vdd*1} 2276.000n 0 7000.000n 0 7001.000n {vdd*1}
-+ 7025.000n {vdd*1} 7026.000n 0 7050.000n 0 7051.000n {vdd*1} 7075.000n {vdd*1} 7076.000n 0 7100.000n 0
-+ 7101.000n {vdd*1} 7125.000n {vdd*1} 7126.000n 0 7150.000n 0 7151.000n {vdd*1} 7175.000n {vdd*1} 7176.000n 0
-+ 7200.000n 0 7201.000n {vdd*1} 7225.000n {vdd*1} 7226.000n 0 7250.000n 0 7251.000n {vdd*1} 7275.000n {vdd*1}
-+ 7276.000n 0 10200.000n 0 10201.000n {vdd*1} 10225.000n {vdd*1} 10226.000n 0 10250.000n 0 10251.000n {vdd*1}
-+ 10275.000n {vdd*1} 10276.000n 0 10300.000n 0 10301.000n {vdd*1} 10325.000n {vdd*1} 10326.000n 0
-+ 10350.000n 0 10351.000n {vdd*1} 10375.000n {vdd*1} 10376.000n 0 10400.000n 0 10401.000n {vdd*1}
-+ 10425.000n {vdd*1} 10426.000n 0 10450.000n 0 10451.000n {vdd*1} 10475.000n {vdd*1} 10476.000n 0
-+ 13400.000n 0 13401.000n {vdd*1} 13425.000n {vdd*1} 13426.000n 0 13450.000n 0 13451.000n {vdd*1}
-+ 13475.000n {vdd*1} 13476.000n 0 13500.000n 0 13501.000n {vdd*1} 13525.000n {vdd*1} 13526.000n 0
-+ 13550.000n 0 13551.000n {vdd*1} 13575.000n {vdd*1} 13576.000n 0 13600.000n 0 13601.000n {vdd*1}
-+ 13625.000n {vdd*1} 13626.000n 0 13650.000n 0 13651.000n {vdd*1} 13675.000n {vdd*1} 13676.000n 0
-+ 16600.000n 0 16601.000n {vdd*1} 16625.000n {vdd*1} 16626.000n 0 16650.000n 0 16651.000n {vdd*1}
-+ 16675.000n {vdd*1} 16676.000n 0 16700.000n 0 16701.000n {vdd*1} 16725.000n {vdd*1} 16726.000n 0
-+ 16750.000n 0 16751.000n {vdd*1} 16775.000n {vdd*1} 16776.000n 0 16800.000n 0 16801.000n {vdd*1}
-+ 16825.000n {vdd*1} 16826.000n 0 16850.000n 0 16851.000n {vdd*1} 16875.000n {vdd*1} 16876.000n 0
-+ 19800.000n 0 19801.000n {vdd*1} 19825.000n {vdd*1} 19826.000n 0 19850.000n 0 19851.000n {vdd*1}
-+ 19875.000n {vdd*1} 19876.000n 0 19900.000n 0 19901.000n {vdd*1} 19925.000n {vdd*1} 19926.000n 0
-+ 19950.000n 0 19951.000n {vdd*1} 19975.000n {vdd*1} 19976.000n 0 20000.000n 0 20001.000n {vdd*1}
-+ 20025.000n {vdd*1} 20026.000n 0 20050.000n 0 20051.000n {vdd*1} 20075.000n {vdd*1} 20076.000n 0
-+ 23000.000n 0 23001.000n {vdd*1} 23025.000n {vdd*1} 23026.000n 0 23050.000n 0 23051.000n {vdd*1}
-+ 23075.000n {vdd*1} 23076.000n 0 23100.000n 0 23101.000n {vdd*1} 23125.000n {vdd*1} 23126.000n 0
-+ 23150.000n 0 23151.000n {vdd*1} 23175.000n {vdd*1} 23176.000n 0 23200.000n 0 23201.000n {vdd*1}
-+ 23225.000n {vdd*1} 23226.000n 0 23250.000n 0 23251.000n {vdd*1} 23275.000n {vdd*1} 23276.000n 0
-+ 26200.000n 0 26201.000n {vdd*1} 26225.000n {vdd*1} 26226.000n 0 26250.000n 0 26251.000n {vdd*1}
-+ 26275.000n {vdd*1} 26276.000n 0 26300.000n 0 26301.000n {vdd*1} 26325.000n {vdd*1} 26326.000n 0
-+ 26350.000n 0 26351.000n {vdd*1} 26375.000n {vdd*1} 26376.000n 0 26400.000n 0 26401.000n {vdd*1}
-+ 26425.000n {vdd*1} 26426.000n 0 26450.000n 0 26451.000n {vdd*1} 26475.000n {vdd*1} 26476.000n 0)
+* load the enables, 1 ns edges (points typed out by
+* benches/clock_pwl.py 6 2000 7000 8800 10600 12400 14200 16000 17800)
+vclk clk_drv 0 pwl(0.000n 0 2000.000n 0 2001.000n {vdd*1} 2025.000n {vdd*1} 2026.000n 0 2050.000n 0 2051.000n
++ {vdd*1} 2075.000n {vdd*1} 2076.000n 0 2100.000n 0 2101.000n {vdd*1} 2125.000n {vdd*1} 2126.000n 0 2150.000n
++ 0 2151.000n {vdd*1} 2175.000n {vdd*1} 2176.000n 0 2200.000n 0 2201.000n {vdd*1} 2225.000n {vdd*1} 2226.000n
++ 0 2250.000n 0 2251.000n {vdd*1} 2275.000n {vdd*1} 2276.000n 0 7000.000n 0 7001.000n {vdd*1} 7025.000n
++ {vdd*1} 7026.000n 0 7050.000n 0 7051.000n {vdd*1} 7075.000n {vdd*1} 7076.000n 0 7100.000n 0 7101.000n
++ {vdd*1} 7125.000n {vdd*1} 7126.000n 0 7150.000n 0 7151.000n {vdd*1} 7175.000n {vdd*1} 7176.000n 0 7200.000n
++ 0 7201.000n {vdd*1} 7225.000n {vdd*1} 7226.000n 0 7250.000n 0 7251.000n {vdd*1} 7275.000n {vdd*1} 7276.000n
++ 0 8800.000n 0 8801.000n {vdd*1} 8825.000n {vdd*1} 8826.000n 0 8850.000n 0 8851.000n {vdd*1} 8875.000n
++ {vdd*1} 8876.000n 0 8900.000n 0 8901.000n {vdd*1} 8925.000n {vdd*1} 8926.000n 0 8950.000n 0 8951.000n
++ {vdd*1} 8975.000n {vdd*1} 8976.000n 0 9000.000n 0 9001.000n {vdd*1} 9025.000n {vdd*1} 9026.000n 0 9050.000n
++ 0 9051.000n {vdd*1} 9075.000n {vdd*1} 9076.000n 0 10600.000n 0 10601.000n {vdd*1} 10625.000n {vdd*1}
++ 10626.000n 0 10650.000n 0 10651.000n {vdd*1} 10675.000n {vdd*1} 10676.000n 0 10700.000n 0 10701.000n {vdd*1}
++ 10725.000n {vdd*1} 10726.000n 0 10750.000n 0 10751.000n {vdd*1} 10775.000n {vdd*1} 10776.000n 0 10800.000n 0
++ 10801.000n {vdd*1} 10825.000n {vdd*1} 10826.000n 0 10850.000n 0 10851.000n {vdd*1} 10875.000n {vdd*1}
++ 10876.000n 0 12400.000n 0 12401.000n {vdd*1} 12425.000n {vdd*1} 12426.000n 0 12450.000n 0 12451.000n {vdd*1}
++ 12475.000n {vdd*1} 12476.000n 0 12500.000n 0 12501.000n {vdd*1} 12525.000n {vdd*1} 12526.000n 0 12550.000n 0
++ 12551.000n {vdd*1} 12575.000n {vdd*1} 12576.000n 0 12600.000n 0 12601.000n {vdd*1} 12625.000n {vdd*1}
++ 12626.000n 0 12650.000n 0 12651.000n {vdd*1} 12675.000n {vdd*1} 12676.000n 0 14200.000n 0 14201.000n {vdd*1}
++ 14225.000n {vdd*1} 14226.000n 0 14250.000n 0 14251.000n {vdd*1} 14275.000n {vdd*1} 14276.000n 0 14300.000n 0
++ 14301.000n {vdd*1} 14325.000n {vdd*1} 14326.000n 0 14350.000n 0 14351.000n {vdd*1} 14375.000n {vdd*1}
++ 14376.000n 0 14400.000n 0 14401.000n {vdd*1} 14425.000n {vdd*1} 14426.000n 0 14450.000n 0 14451.000n {vdd*1}
++ 14475.000n {vdd*1} 14476.000n 0 16000.000n 0 16001.000n {vdd*1} 16025.000n {vdd*1} 16026.000n 0 16050.000n 0
++ 16051.000n {vdd*1} 16075.000n {vdd*1} 16076.000n 0 16100.000n 0 16101.000n {vdd*1} 16125.000n {vdd*1}
++ 16126.000n 0 16150.000n 0 16151.000n {vdd*1} 16175.000n {vdd*1} 16176.000n 0 16200.000n 0 16201.000n {vdd*1}
++ 16225.000n {vdd*1} 16226.000n 0 16250.000n 0 16251.000n {vdd*1} 16275.000n {vdd*1} 16276.000n 0 17800.000n 0
++ 17801.000n {vdd*1} 17825.000n {vdd*1} 17826.000n 0 17850.000n 0 17851.000n {vdd*1} 17875.000n {vdd*1}
++ 17876.000n 0 17900.000n 0 17901.000n {vdd*1} 17925.000n {vdd*1} 17926.000n 0 17950.000n 0 17951.000n {vdd*1}
++ 17975.000n {vdd*1} 17976.000n 0 18000.000n 0 18001.000n {vdd*1} 18025.000n {vdd*1} 18026.000n 0 18050.000n 0
++ 18051.000n {vdd*1} 18075.000n {vdd*1} 18076.000n 0)
 rclk clk_drv clk 1k
 
 * trim pins, code 16
@@ -63,7 +61,7 @@ rt1 t1_drv t1 1k
 rt0 t0_drv t0 1k
 
 * tone at the nominal f0 of the band the pins ask for, 500 Ohm per side
-bsig sig 0 v = {tone}*sin(2*pi*time*(time < 7.0u ? 12e6 : time < 10.2u ? 4e6 : time < 13.4u ? 12e6 : time < 16.6u ? 6e6 : time < 19.8u ? 4e6 : time < 23.0u ? 12e6 : time < 26.2u ? 8e6 : 4e6))
+bsig sig 0 v = {tone}*sin(2*pi*time*(time < 7.0u ? 12e6 : time < 8.8u ? 4e6 : time < 10.6u ? 12e6 : time < 12.4u ? 6e6 : time < 14.2u ? 4e6 : time < 16.0u ? 12e6 : time < 17.8u ? 8e6 : 4e6))
 vscm scm 0 0.6
 esp sp scm sig 0 0.5
 esn sn scm sig 0 -0.5
@@ -96,7 +94,7 @@ xdut in_p in_n out_p out_n band1 band0 t4 t3 t2 t1 t0 clk rst_n vdd vss filter
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 29.4u uic
+tran 2n 19.6u uic
 let vout = v(out_p)-v(out_n)
 let vin = v(in_p)-v(in_n)
 wrdata switching.txt vout vin v(vdd) v(band1) v(band0) v(xdut.en2) v(xdut.en1) v(xdut.en0)
