@@ -561,3 +561,64 @@ The power bench reached the 30-minute limit at tt in that run, with the clock ru
 10 us transient and the sparse solver. It now clocks only after reset and through its measuring window,
 with KLU. The function transient with KLU took 970 s of CPU at tt alone (``signoff sim`` on 514ca09),
 against 25.9 minutes in the CI run. The whole CI run took 73 minutes of wall time and 25 200 s of CPU.
+
+Where the whole-filter transients spend their time
+--------------------------------------------------
+
+The function and switching benches run the whole filter, controller gates included, from power-up. Each
+time point costs 65 to 90 ms of CPU at 3.4 to 3.7 Newton iterations, and 87 % of that is device
+evaluation. A 1.5 us scratch run of the function deck at slow_cold gave 49.9 s of load time out of 57.6 s,
+with 3.4 s of KLU factoring and 0.9 s of solving for 15 897 equations (``rusage all``), so solver options
+have little left to win. The time goes with the number of time points, which we counted with ``rusage``
+at a stop every microsecond in scratch copies of the decks and from the records of the bench runs.
+
+- At tt the 2 ns maximum step sets the step everywhere outside the clock bursts (500 points per us). A
+  burst of 12 clock cycles with its band change adds about 870 points, because every clock edge is a
+  breakpoint.
+- At slow_cold the step is near 1 ns throughout (800 to 1100 points per us, up to 1700 with a burst), with
+  the tone or without it. The bias loop does not start there. In the function deck at code 3, kick fires
+  every 0.43 us from 1.77 us on, vbn swings between 0.56 and 0.87 V and vcm between 0.17 and 0.60 V
+  (scratch run to 3 us). The filter never works in these runs. Band 3 reads about -25 dB in the switching
+  deck before its first change, and the change to band 0 ends 18.3 dB short of the source, so the
+  switching bench fails on its first record. The function deck reads -18.8 to -13.0 dB at code 4. The CI
+  runs that passed 30 minutes at slow_cold would therefore have failed their rows, and the cure for both
+  the result and most of the CPU time lies in the start-up (see the start-up bench above).
+
+We kept the 2 ns step. For a gear-2 integrator at 12 MHz it already takes about 0.04 dB off the gain at
+f0 for a Q of 2.9 (numerical damping of the method, worked out by hand, not simulated), and a scratch run
+at slow_cold with a 20 ns limit stopped with "timestep too small" at 2.2 us on a kick edge. Switching the
+tone on only after the start-up saved nothing at slow_cold, because there the step follows the kick.
+
+The benches now simulate less idle time instead:
+
+===================  ===================================================================================
+bench                change
+===================  ===================================================================================
+function             bands 1 to 3 dwell 2.5 us instead of 4.5 us and are measured over the last 1.0 us,
+                     which starts 1.3 us after the new enables. Band 0 keeps its window from 7.5 to
+                     9.0 us, because at tt the 4 MHz gain still drifts by 0.12 dB across it. The clock
+                     bursts have 6 cycles instead of 12. The run ends at 16.5 us instead of 22 us.
+switching            the band pins change every 1.8 us instead of 3.2 us, the same seven changes, and the
+                     run ends at 19.6 us instead of 29.4 us.
+===================  ===================================================================================
+
+Both post scripts now refuse a window that is too short. The function post fails a band whose gains over
+the two halves of its window differ by more than 0.2 dB. The settling measurement fails when the envelope
+settles inside its final window (0.8 us), so a switching record of 1.8 us reads settle times up to about
+0.98 us and fails above that, before the 2 us limit could pass unseen.
+
+==============================  ====================================  ====================================
+bench at tt (cells of 4bf59fd)  before                                after
+==============================  ====================================  ====================================
+function, code 16               gain -0.056, -0.439, -1.341,          gain -0.056, -0.444, -1.346,
+                                -2.063 dB                             -2.098 dB (f368fe0)
+switching                       settle 0.616, 0.398, 0.455, 0.523,    settle 0.618, 0.382, 0.460, 0.489,
+                                0.322, 0.349, 0.562 us                0.395, 0.352, 0.592 us (146ab97)
+==============================  ====================================  ====================================
+
+The 12 MHz gain moved by 0.035 dB, because that band still drifts slowly after its change. Four of the
+seven settle times moved by 4 % or less, the changes from bands 1 and 2 to band 0 by -6.5 and +5.3 %,
+and the second change into band 3 settles 0.073 us (23 %) later than before, now that band 0 dwells
+1.8 us ahead of it.
+We have not looked into why. The worst settle time of the row is unchanged. The CPU times are in the
+README.

@@ -39,6 +39,7 @@ rejects.
 | `compression` | `one_db_input(amplitudes, gains_db, limit_db=1.0)` | amplitude, or `None` |
 | `compression` | `one_db_input_or_largest(amplitudes, gains_db, limit_db=1.0)` | `(amplitude, reached)` |
 | `compression` | `tone_amplitude(t, v, frequency, t_start, t_stop)` | amplitude of the tone |
+| `compression` | `settled_gain_db(t, v_in, v_out, frequency, t_start, t_stop, drift_db)` | gain in dB, refused when the halves of the window differ by more than `drift_db` |
 | `settling` | `envelope_settle_time(t, v, frequency, t_event, tolerance_db=1.0, final_window=None, periods=2)` | seconds after `t_event` |
 | `settling` | `amplitude_envelope(t, v, frequency, t_start, periods=2, steps_per_period=8)` | `(times, amplitudes)` |
 
@@ -69,4 +70,5 @@ with one fit over the last five periods of the record. The settling time is
 where the envelope last enters the ±1 dB band around that final value. The
 taper smooths the envelope, so an exponential settling with time constant tau
 reads late by about 0.016 * (2 / f)² / tau. At 4 MHz and tau = 0.3 us this is
-13 ns.
+13 ns. When the envelope enters that band only inside the final window, the final
+value is no final value and the record is refused as too short.
