@@ -12,11 +12,13 @@ from measure import compression, settling, wrdata
 from power_post import ENABLE_CODES, band_at, enables_at
 
 # pin changes as the deck applies them; the tone moves to the new band's nominal f0 at the same moment
-CHANGES = (7.0e-6, 8.8e-6, 10.6e-6, 12.4e-6, 14.2e-6, 16.0e-6, 17.8e-6)
+CHANGES = (7.0e-6, 8.7e-6, 10.4e-6, 12.1e-6, 13.8e-6, 15.5e-6, 17.2e-6)
 TONES = {0: 4e6, 1: 6e6, 2: 8e6, 3: 12e6}
 
-# Each record is 1.8 us long, so a settling later than about 0.98 us falls inside the final window and
-# fails the bench as a record too short, well before the 2 us limit could be read as met.
+# Each record is 1.7 us long, so a settling later than about 0.88 us falls inside the final window and
+# fails the bench as a record too short, before the 2 us limit could be read as met. The changes stay
+# whole multiples of 0.5 us apart from those of the 3.2 us schedule, so each one still falls at the
+# same phase of every tone, and settle times depend on that phase by up to a quarter.
 FINAL_WINDOW = 0.8e-6
 
 # The passband gain at f0 is 0 dB within 1 dB, so a record whose output ends more than 3 dB from its input

@@ -62,6 +62,13 @@ def test_switching_clocks_every_change():
     assert starts[1:] == pytest.approx(switching_post.CHANGES, abs=1e-12)
 
 
+def test_switching_changes_keep_the_tone_phases():
+    # 0.5 us holds whole periods of every tone, and settle times depend on the tone phase at a change
+    for change in switching_post.CHANGES:
+        periods = (change - switching_post.CHANGES[0]) / 0.5e-6
+        assert periods == pytest.approx(round(periods), abs=1e-6)
+
+
 def test_switching_records_hold_settling_and_final_window():
     # every record must leave room for the 2 us limit to be missed rather than read
     ends = list(switching_post.CHANGES[1:]) + [stop_time(deck("switching.sp"))]
