@@ -16,9 +16,9 @@ CHANGES = (7.0e-6, 8.7e-6, 10.4e-6, 12.1e-6, 13.8e-6, 15.5e-6, 17.2e-6)
 TONES = {0: 4e6, 1: 6e6, 2: 8e6, 3: 12e6}
 
 # Each record is 1.7 us long, so a settling later than about 0.88 us falls inside the final window and
-# fails the bench as a record too short, before the 2 us limit could be read as met. The changes stay
-# whole multiples of 0.5 us apart from those of the 3.2 us schedule, so each one still falls at the
-# same phase of every tone, and settle times depend on that phase by up to a quarter.
+# fails the bench as a record too short, before the 2 us limit could be read as met. Each change lies a
+# whole number of 0.5 us from its place in the former 3.2 us schedule, so it falls at the same phase of
+# every tone, because the settle times depend on that phase.
 FINAL_WINDOW = 0.8e-6
 
 # The passband gain at f0 is 0 dB within 1 dB, so a record whose output ends more than 3 dB from its input

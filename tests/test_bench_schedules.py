@@ -63,9 +63,10 @@ def test_switching_clocks_every_change():
 
 
 def test_switching_changes_keep_the_tone_phases():
-    # 0.5 us holds whole periods of every tone, and settle times depend on the tone phase at a change
-    for change in switching_post.CHANGES:
-        periods = (change - switching_post.CHANGES[0]) / 0.5e-6
+    # Settle times depend on the tone phase at a change, so every change stays a whole number of 0.5 us
+    # (whole periods of every tone) from its place in the 3.2 us schedule that the figures were first taken on.
+    for index, change in enumerate(switching_post.CHANGES):
+        periods = (change - (7e-6 + index * 3.2e-6)) / 0.5e-6
         assert periods == pytest.approx(round(periods), abs=1e-6)
 
 
