@@ -381,7 +381,9 @@ gain 0.516 to 0.825 dB at fast_hot and -0.540 to -0.046 dB at slow_cold.
 
 The spread that is left comes with the trim code. In the same scratch runs with the 9 um lead, section B's Q
 at the code that puts f0 on nominal reads 2.88 to 3.52 at fast_hot (code 28) and 2.21 to 2.59 at slow_cold
-(code 3), because the slices' currents, and so their speed, follow the trim code. The f0 spread between the
+(code 3), because the slices' currents, and so their speed, follow the trim code, while the lead's own
+phase follows rppd and the MIM capacitance but not the code. A lead resistor switched with the trim code
+would hold its phase at the trimmed f0 in every corner. It is not drawn. The f0 spread between the
 bands also changed, and the band controller's offset for the 12 MHz band went from 3 to 2 codes.
 
 The tied X follower loops had 20 degrees in the 12 MHz band
