@@ -600,27 +600,29 @@ function             bands 1 to 3 dwell 2.5 us instead of 4.5 us and are measure
                      which starts 1.3 us after the new enables. Band 0 keeps its window from 7.5 to
                      9.0 us, because at tt the 4 MHz gain still drifts by 0.12 dB across it. The clock
                      bursts have 6 cycles instead of 12. The run ends at 16.5 us instead of 22 us.
-switching            the band pins change every 1.8 us instead of 3.2 us, the same seven changes, and the
-                     run ends at 19.6 us instead of 29.4 us.
+switching            the band pins change every 1.7 us instead of 3.2 us, the same seven changes, and the
+                     run ends at 18.9 us instead of 29.4 us. Each change lies a whole number of 0.5 us
+                     (whole periods of every tone) from its former place, so it meets the tones at the
+                     same phase as before.
 ===================  ===================================================================================
 
 Both post scripts now refuse a window that is too short. The function post fails a band whose gains over
 the two halves of its window differ by more than 0.2 dB. The settling measurement fails when the envelope
-settles inside its final window (0.8 us), so a switching record of 1.8 us reads settle times up to about
-0.98 us and fails above that, before the 2 us limit could pass unseen.
+settles inside its final window (0.8 us), so a switching record of 1.7 us reads settle times up to about
+0.88 us and fails above that, before the 2 us limit could pass unseen.
 
 ==============================  ====================================  ====================================
 bench at tt (cells of 4bf59fd)  before                                after
 ==============================  ====================================  ====================================
 function, code 16               gain -0.056, -0.439, -1.341,          gain -0.056, -0.444, -1.346,
                                 -2.063 dB                             -2.098 dB (f368fe0)
-switching                       settle 0.616, 0.398, 0.455, 0.523,    settle 0.618, 0.382, 0.460, 0.489,
-                                0.322, 0.349, 0.562 us                0.395, 0.352, 0.592 us (146ab97)
+switching                       settle 0.616, 0.398, 0.455, 0.523,    settle 0.622, 0.406, 0.455, 0.525,
+                                0.322, 0.349, 0.562 us                0.366, 0.353, 0.565 us (72a8f6a)
 ==============================  ====================================  ====================================
 
-The 12 MHz gain moved by 0.035 dB, because that band still drifts slowly after its change. Four of the
-seven settle times moved by 4 % or less, the changes from bands 1 and 2 to band 0 by -6.5 and +5.3 %,
-and the second change into band 3 settles 0.073 us (23 %) later than before, now that band 0 dwells
-1.8 us ahead of it.
-We have not looked into why. The worst settle time of the row is unchanged. The CPU times are in the
-README.
+The 12 MHz gain moved by 0.035 dB, because that band still drifts slowly after its change. Six of the
+seven settle times moved by 2 % or less. The second change into band 3 settles 0.044 us (14 %) later
+than before, now that band 0 dwells only 1.7 us ahead of it, and the worst settle time of the row moved
+by 1 %. A first try with changes every 1.8 us (146ab97) met the tones at other phases and moved that
+same settle time by 23 % and two others by 5 to 7 %, so a settle time from this bench carries the tone
+phase at its change, and schedules should be compared at equal phases. The CPU times are in the README.
