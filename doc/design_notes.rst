@@ -626,3 +626,12 @@ than before, now that band 0 dwells only 1.7 us ahead of it, and the worst settl
 by 1 %. A first try with changes every 1.8 us (146ab97) met the tones at other phases and moved that
 same settle time by 23 % and two others by 5 to 7 %, so a settle time from this bench carries the tone
 phase at its change, and schedules should be compared at equal phases. The CPU times are in the README.
+
+At slow_cold the shorter schedules take 1444 s for function_trimmed, trim search included (f368fe0),
+and 1733 s for switching (72a8f6a), against 2555 s for the old switching deck. Both still spend about
+1000 time points per microsecond in the kicked start-up, and both now fail their rows at once: the
+function post refuses band 0, whose gain moves from -20.0 to -17.7 dB across its window, and the
+switching post finds band 0 25.1 dB short after the first change. They stay near the 30-minute limit
+until the bias loop starts at slow_cold. The switching bench would then fall to about the tt figure,
+and starting it from the staged operating point (benches/staging.py) instead of a power-up would save
+its first 7 us as well, but that is not tried yet.

@@ -41,14 +41,14 @@ The plot is made by `scripts/plot_response.py` from the ac bench folder of the C
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | function_typical (code 16) | -1 to +1 dB | 0.451 to 0.949 dB | | | CI run |
-| function_corners (own trim search) | -1 to +1 dB | 0.337 to 0.840 dB, code 15 | code 3, transient past 30 minutes | 1.835 to 3.461 dB, code 28 | CI run |
+| function_corners (own trim search) | -1 to +1 dB | 0.337 to 0.840 dB, code 15 | code 4, bias loop not started, -18.8 to -13.0 dB (bench run on f368fe0) | 1.835 to 3.461 dB, code 28 | CI run |
 | gain (code 16) | -1 to +1 dB | 0.436 to 0.918 dB | -0.187 to 0.605 dB | 1.301 to 2.013 dB | CI run |
 | gain_mismatch (10 samples, tt) | -1 to +1 dB | 9 samples -0.080 to 2.026 dB, 1 stopped | | | CI run |
 | f0_trimmed | within 3 % | code 15, 2.898 % | code 3, 6.115 % at -40 C, no figure at 85 C | code 28, 5.638 % | CI run |
 | f0_trimmed_mismatch (5 samples, tt) | within 3 % | worst 4.793 to 10.277 % | | | CI run |
 | noise | below 150 uVrms | 102.19 to 114.50 | 88.14 to 100.24 | 106.65 to 121.84 | CI run |
 | compression | at least 30 mV | 34.63 to 47.87 mV | 58.16 to 64.69 mV | 26.05 to 29.74 mV | CI run |
-| band_switch | below 2 us | 0.358 to 0.620 us | past 30 minutes | 0.266 to 0.645 us | CI run |
+| band_switch | below 2 us | 0.358 to 0.620 us | bias loop not started, band 0 never reached after the first change (25.1 dB short, bench run on 72a8f6a) | 0.266 to 0.645 us | CI run |
 | bias_loop_margin | at least 50 degrees | 100.49 to 100.66 | 100.33 to 100.42 | 98.96 to 99.21 | CI run |
 | cmfb_margin | at least 45 degrees | 62.4 to 83.8 | 59.4 to 81.5 | 61.5 to 82.6 | CI run |
 | startup, 1 us ramp | below 10 us | 6.84 us | 9.68 us | | bench run on 681ac26 |
@@ -64,6 +64,22 @@ The plot is made by `scripts/plot_response.py` from the ac bench folder of the C
 | section B DRC and LVS | 0 errors, match | 0, match for 7 cells | | | CI run |
 | logic_bench, logic_reset | 0 | 0 failures in 396 cases | | | CI run, RTL and gate netlist in Icarus |
 | model_f0, flow rows | see the specification | not built | | | |
+
+### CPU time of the whole-filter transients
+
+One core, one ngspice thread, `signoff sim ... --samples 0 -j 1` on the cells of 4bf59fd, unless the
+table says otherwise. The design notes ("Where the whole-filter transients spend their time") give the
+reasons.
+
+| bench | corner | before (4bf59fd) | after | after on |
+|---|---|---|---|---|
+| function (code 16) | tt | 938 s, 13 842 time points | 663 s, 9 952 time points | f368fe0 |
+| switching | tt | 1 320 s, 19 044 time points | 1 004 s, 13 790 time points | 72a8f6a |
+| function_trimmed | slow_cold | transient stopped by hand at 7 us after 426 s, scratch copy at code 3 | 1 444 s with the trim search (about 3 minutes), 14 270 time points | f368fe0 |
+| switching | slow_cold | 2 555 s, 27 599 time points, scratch copy of the deck | 1 733 s, 19 120 time points | 72a8f6a |
+
+function_trimmed at tt stops on 4bf59fd in the held op of its trim search (code 16, band 0), before its
+transient, so the function bench at code 16 stands in for it at tt.
 
 ## Running it
 
