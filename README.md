@@ -75,7 +75,7 @@ reasons.
 |---|---|---|---|---|
 | function (code 16) | tt | 938 s, 13 842 time points | 663 s, 9 952 time points | f368fe0 |
 | switching | tt | 1 320 s, 19 044 time points | 1 004 s, 13 790 time points | 72a8f6a |
-| function_trimmed | slow_cold | transient stopped by hand at 7 us after 426 s, scratch copy at code 3 | 1 444 s with the trim search (about 3 minutes), 14 270 time points | f368fe0 |
+| function_trimmed | slow_cold | transient stopped at 7 us after 426 s, scratch copy at code 3 | 1 444 s with the trim search (about 3 minutes), 14 270 time points | f368fe0 |
 | switching | slow_cold | 2 555 s, 27 599 time points, scratch copy of the deck | 1 733 s, 19 120 time points | 72a8f6a |
 
 function_trimmed at tt stops on 4bf59fd in the held op of its trim search (code 16, band 0), before its
