@@ -22,14 +22,15 @@ clk, rst_n   (synchroniser, two-sample agreement, registered enables)
 
 The filter works as a whole at typical. From power-up, with the controller stepping through the bands,
 it meets the gain row in every band, and after its own trim search it holds f0 within 3 % over -40 to 85 C.
-At slow_cold the gain, noise, compression and loop rows are met at code 16, but the trim search ends at
-code 3 with 5.2 % predicted. At fast_hot Q rises with the slices' excess phase, so the gain row is missed
-by up to 1 dB and the trimmed f0 by 2.6 %. The start-up on a 100 us supply ramp is still broken by a
-latched state of the bias loop. Every row not met, with its figure, is in `signoff/pending`.
+At code 16 the gain row is met at every corner, and the trimmed f0 is met at fast_hot too. At slow_cold the
+slices run out of headroom at 85 C, so the trimmed f0 falls far below nominal there, and the bias loop does
+not start in the whole-filter transients. At fast_hot the trimmed channel reads up to 1.87 dB, because Q
+rises when the trim code lowers the slices' currents. The start-up on a 100 us supply ramp is still broken
+by a latched state of the bias loop. Every row not met, with its figure, is in `signoff/pending`.
 
 Every figure is a schematic simulation in ngspice with section B extracted from its drawing (capacitance
 only), unless the table says otherwise; none comes from the model, which is not built. "CI run" is
-`.ci/run` on a clean clone of commit dc03c7f. A figure from a later single-bench run names the command
+`.ci/run` on a clean clone of commit 88b60ce. A figure from a later single-bench run names the command
 (`signoff sim signoff/channel_filter.toml BENCH --corner CORNER`) and its commit.
 
 ![AC response at tt](doc/response_tt.png)
@@ -40,29 +41,29 @@ The plot is made by `scripts/plot_response.py` from the ac bench folder of the C
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| function_typical (code 16) | -1 to +1 dB | 0.451 to 0.949 dB | | | CI run |
-| function_corners (own trim search) | -1 to +1 dB | 0.337 to 0.840 dB, code 15 | code 4, bias loop not started, -18.8 to -13.0 dB (bench run on f368fe0) | 1.835 to 3.461 dB, code 28 | CI run |
-| gain (code 16) | -1 to +1 dB | 0.436 to 0.918 dB | -0.187 to 0.605 dB | 1.301 to 2.013 dB | CI run |
-| gain_mismatch (10 samples, tt) | -1 to +1 dB | 9 samples -0.080 to 2.026 dB, 1 stopped | | | CI run |
-| f0_trimmed | within 3 % | code 15, 2.898 % | code 3, 6.115 % at -40 C, no figure at 85 C | code 28, 5.638 % | CI run |
-| f0_trimmed_mismatch (5 samples, tt) | within 3 % | worst 4.793 to 10.277 % | | | CI run |
-| noise | below 150 uVrms | 102.19 to 114.50 | 88.14 to 100.24 | 106.65 to 121.84 | CI run |
-| compression | at least 30 mV | 34.63 to 47.87 mV | 58.16 to 64.69 mV | 26.05 to 29.74 mV | CI run |
-| band_switch | below 2 us | 0.358 to 0.620 us | bias loop not started, band 0 never reached after the first change (25.1 dB short, bench run on 72a8f6a) | 0.266 to 0.645 us | CI run |
-| bias_loop_margin | at least 50 degrees | 100.49 to 100.66 | 100.33 to 100.42 | 98.96 to 99.21 | CI run |
-| cmfb_margin | at least 45 degrees | 62.4 to 83.8 | 59.4 to 81.5 | 61.5 to 82.6 | CI run |
-| startup, 1 us ramp | below 10 us | 6.84 us | 9.68 us | | bench run on 681ac26 |
-| startup, 100 us ramp | below 10 us | stops at 40.3 us | stops at 55.0 us | | CI run (tt), bench run on 681ac26 (slow_cold) |
-| power (12 MHz band) | below 2.5 mW | 2.165 mW | | | CI run |
-| cm_error (project row) | at most 20 mV | 1.41 to 1.67 mV | 0.82 to 0.83 mV | 6.36 to 10.47 mV | CI run |
-| cm_error_mismatch (project row, 5 samples) | at most 20 mV | up to 284.54 mV, 3 of 77 values over | | | CI run |
-| headroom (project row) | at least 50 mV | -96.3 mV | -85.1 mV | -117.0 mV | CI run |
-| tied_x_margin (project row) | at least 45 degrees | 53.3 to 100.7 | 56.0 to 103.5 | 49.8 to 94.7 | CI run |
-| slice_current_ratio (project row) | 0.99 to 1.01 | 1.0009 | 1.0008 | 1.0011 | CI run |
-| lu_b, wide_metal_spacing (project rows, drawn section B) | 0 | 0 and 0 | | | CI run |
-| section_b_q (drawn section B alone, code 16) | 2.587 to 3.161 | 2.729 to 3.062 | 2.606 to 2.803 | 2.809 to 3.757 | CI run |
-| section B DRC and LVS | 0 errors, match | 0, match for 7 cells | | | CI run |
-| logic_bench, logic_reset | 0 | 0 failures in 396 cases | | | CI run, RTL and gate netlist in Icarus |
+| function_typical (code 16) | -1 to +1 dB | -0.190 to 0.136 dB | | | CI run on 88b60ce |
+| function_corners (own trim search) | -1 to +1 dB | -0.325 to 0.062 dB, code 14 | code 4, bias loop not started, window refused | 0.854 to 1.870 dB, code 28 | CI run on 88b60ce |
+| gain (code 16) | -1 to +1 dB | -0.128 to 0.040 dB | -0.614 to -0.046 dB | 0.516 to 0.814 dB | CI run on 88b60ce |
+| gain_mismatch (10 samples, tt) | -1 to +1 dB | 8 samples -0.833 to 1.767 dB, 2 stopped | | | CI run on 88b60ce |
+| f0_trimmed | within 3 % | code 14, 2.782 % | code 4, 8.3 % at 27 C, 67.4 % at 85 C | code 28, 1.590 % | CI run on 88b60ce |
+| f0_trimmed_mismatch (5 samples, tt) | within 3 % | worst 4.647 to 7.152 %, 1 stopped | | | CI run on 88b60ce |
+| noise | below 150 uVrms | 110.20 to 115.71 | 94.90 to 99.12 | 118.71 to 127.88 | CI run on 88b60ce |
+| compression | at least 30 mV | 47.56 to 56.68 mV | 61.93 to 67.47 mV | 28.48 to 45.85 mV | CI run on 88b60ce |
+| band_switch | below 2 us | 0.361 to 0.630 us | past 30 minutes, bias loop not started | 0.438 to 0.677 us | CI run on 88b60ce |
+| bias_loop_margin | at least 50 degrees | 100.42 to 100.65 | 100.27 to 100.42 | 98.87 to 99.21 | CI run on 88b60ce |
+| cmfb_margin | at least 45 degrees | 63.5 to 84.9 | 61.3 to 82.4 | 62.1 to 84.1 | CI run on 88b60ce |
+| startup, 1 us ramp | below 10 us | 6.86 us | 9.68 us | | CI run on 88b60ce (tt), bench run on 681ac26 (slow_cold) |
+| startup, 100 us ramp | below 10 us | stops at 54.9 us | stops at 55.0 us | | CI run on 88b60ce (tt), bench run on 681ac26 (slow_cold) |
+| power (12 MHz band) | below 2.5 mW | 2.200 mW | | | CI run on 88b60ce |
+| cm_error (project row) | at most 20 mV | 1.41 to 1.76 mV | 0.82 to 0.85 mV | 6.37 to 12.48 mV | CI run on 88b60ce |
+| cm_error_mismatch (project row, 5 samples) | at most 20 mV | up to 232.55 mV, 1 stopped | | | CI run on 88b60ce |
+| headroom (project row) | at least 50 mV | -94.8 mV | -86.6 mV | -117.5 mV | CI run on 88b60ce |
+| tied_x_margin (project row) | at least 45 degrees | 63.9 to 100.4 | 66.1 to 103.2 | 61.0 to 94.2 | CI run on 88b60ce |
+| slice_current_ratio (project row) | 0.99 to 1.01 | 1.0006 | 1.0005 | 1.0007 | CI run on 88b60ce |
+| lu_b, wide_metal_spacing (project rows, drawn section B) | 0 | 0 and 0 | | | CI run on 88b60ce |
+| section_b_q (drawn section B alone, code 16) | 2.587 to 3.161 | 2.716 to 2.888 | 2.662 to 2.866 | 2.773 to 3.137 | CI run on 88b60ce |
+| section B DRC and LVS | 0 errors, match | 0, match for 7 cells | | | CI run on 88b60ce |
+| logic_bench, logic_reset | 0 | 0 failures in 396 cases | | | CI run on 88b60ce, RTL and gate netlist in Icarus |
 | model_f0, flow rows | see the specification | not built | | | |
 
 ### CPU time of the whole-filter transients
