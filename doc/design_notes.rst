@@ -335,8 +335,14 @@ lengthened until Q held in every band at tt and slow_cold.
      - 2.467 to 3.451, missed at tt and slow_cold in the 8 MHz band, at slow_cold in the 12 MHz band and at fast_hot in the 12 MHz band
      - -21.0 to +36.1 %
      - extracted netlist of 094f91c with the lead edited
+   * - 4. slices with 0.6u/0.6u PMOS mirror fingers, redrawn
+     - lead 8.5 um
+     - 2.662 to 3.137, met at every corner
+     - -21.8 to +29.3 %, met
+     - CI run on 88b60ce
 
-The second attempt is the one drawn. Q at fast_hot in the 12 MHz band stays open at 3.754. The schematic
+The fourth attempt is the one drawn now (the PMOS mirror gates set most of the excess phase, below). Up to
+the third, Q at fast_hot in the 12 MHz band stayed open at 3.754. The schematic
 section reads 3.241 there itself (scratch run of the section_b bench on the schematic of 4595086 with the
 bias loop of 5ad4ee9), and in that band its Q moves over the corners by nearly the whole width of the row, so a
 lead resistor cannot hold both ends once the drawing adds excess phase. The slices' own excess phase has to
