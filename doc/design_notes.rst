@@ -443,7 +443,7 @@ edited extraction changed no margin. The runs on the schematic and on edited ext
 runs of the tied_x bench and its post script.
 
 The slices leave saturation at ss, 1.14 V and 85 C
--------------------------------------------------
+--------------------------------------------------
 
 The trim bench at slow_cold (ss, 1.14 V) picks code 4 and then reads f0 1.3 to 5.3 MHz at 85 C, 56 to 67 %
 below nominal (``signoff sim`` trim on 304a859). The bias loop still regulates there (x on the tap within
