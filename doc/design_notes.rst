@@ -370,7 +370,7 @@ We edited the device sizes in copies of that extracted netlist to find where the
 code 28, Q in the 12 MHz band): the PMOS mirror degeneration halved gave 4.13 from 4.60, the NMOS mirror at
 L 0.5 um 3.98, a 100 pF capacitor on each tied X node 4.61 (so the follower loops are not the cause), and
 the PMOS mirror at L 0.5 um 2.70. The gates d1 and d2, which the degenerated diodes drive through about
-30 kOhm, are the slow nodes. On the slice bench (tt, 7 uA tail) the Z-port phase at 14 MHz was -9.50
+30 kOhm, are the slow nodes. In scratch copies of the slice bench deck on b12c9fa (tt, 7 uA tail) the Z-port phase at 14 MHz was -9.50
 degrees with 1u/1u mirror fingers, -6.14 with 1u/0.5u, -6.27 with 0.6u/0.6u and -5.70 with 0.5u/0.5u,
 and the noise 47.0, 51.0, 52.2 and 55.5 nV/rtHz. 1u/0.5u left the PMOS cascodes of the diodes 158 mV short
 of saturation at fast_hot (headroom bench), because the diode's lower vsg no longer covers the cascode,
@@ -380,10 +380,11 @@ before). The slices now have 0.6u/0.6u mirror fingers, drawn so in section B.
 With less phase to cancel, the leads went down to 8.5 um in section B (sized on its new extraction) and
 2.5 um in section A (schematic). The section B row now reads Q 2.716 to 2.888 at tt, 2.662 to 2.866 at
 slow_cold and 2.773 to 3.137 at fast_hot (``signoff sim`` of section_b_ac on the change), all within the row.
-Section A's Q in a scratch copy of the section B bench reads 2.82 to 2.89 at tt. The better Q raised the
+Section A's Q in a scratch copy of the section B bench on 4bf59fd reads 2.82 to 2.89 at tt. The better Q raised the
 channel gain by about 0.4 dB, so section A's input bank went from Z ratio 5 to 4.5, with 4 on its unit
 slice, which cannot take 4.5 as whole fingers (cccii_bank_split). At trim code 16 the ac bench then reads
-gain 0.516 to 0.825 dB at fast_hot and -0.540 to -0.046 dB at slow_cold.
+gain 0.516 to 0.825 dB at fast_hot and -0.540 to -0.046 dB at slow_cold (``signoff sim`` on the change,
+before the offset change below), and -0.614 to 0.814 dB over the three corners in the CI run on 88b60ce.
 
 The spread that is left comes with the trim code. In the same scratch runs with the 9 um lead, section B's Q
 at the code that puts f0 on nominal reads 2.88 to 3.52 at fast_hot (code 28) and 2.21 to 2.59 at slow_cold
@@ -499,6 +500,11 @@ stage deck of the ac bench on that change). A smaller transient step (10 ns), a 
 a shunt of 10 fF, rshunt of 1 GOhm and the plain solver all stopped too. The same deck converges at 85 C, and
 a sweep of the temperature from 85 C down to 27 C carries it to the op at 27 C, so that sweep is now the
 held op's last attempt at 27 C.
+
+In the CI run on 88b60ce mismatch sample 2 of the cm_error bench stopped in a different place, the DC sweep of
+band 1 at the full pull-out imbalance. We take it to be the correction range running out, where the
+same sample read 284.54 mV in the CI run on dc03c7f, but did not check it. It is not mended, and the
+cm_error_mismatch row lists it.
 
 Benches that stopped in the CI run on 702740d
 ---------------------------------------------

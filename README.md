@@ -24,7 +24,7 @@ The filter works as a whole at typical. From power-up, with the controller stepp
 it meets the gain row in every band, and after its own trim search it holds f0 within 3 % over -40 to 85 C.
 At code 16 the gain row is met at every corner, and the trimmed f0 is met at fast_hot too. At slow_cold the
 slices run out of headroom at 85 C, so the trimmed f0 falls far below nominal there, and the bias loop does
-not start in the whole-filter transients. At fast_hot the trimmed channel reads up to 1.87 dB, because Q
+not start in the whole-filter transients. At fast_hot the trimmed channel reads up to 1.87 dB (CI run on 88b60ce), because Q
 rises when the trim code lowers the slices' currents. The start-up on a 100 us supply ramp is still broken
 by a latched state of the bias loop. Every row not met, with its figure, is in `signoff/pending`.
 
