@@ -10,16 +10,18 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import opened_nets
+import staging
 from measure import wrdata
-from cmfb_post import SimulationError, logical_lines, simulate, staged_nodesets, with_band, write_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "cm_error.sp"
+NAME = "cm_error"
 BANDS = range(4)
 
-# node pair: the biquad that holds it, its node, and its name in the deck
-PAIRS = {"abp": ("biquad_a", "bp", "A band-pass"), "alp": ("biquad_a", "lp", "A low-pass"),
-         "bbp": ("biquad_b", "bp", "B band-pass"), "blp": ("biquad_b", "lp", "B low-pass")}
+# node pair: the biquad that holds it, its node, its name in the deck's nz parameters, and its nets in the deck
+PAIRS = {"abp": ("biquad_a", "bp", "A band-pass", "abp"), "alp": ("biquad_a", "lp", "A low-pass", "alp"),
+         "bbp": ("biquad_b", "bp", "B band-pass", "out"), "blp": ("biquad_b", "lp", "B low-pass", "blp")}
 SECTIONS = ("cells/section_a.spice", "cells/section_b.spice")
 SWEEPS = ("push", "pull")
 
@@ -33,7 +35,7 @@ def z_ratios():
     totals = {}
     for path in SECTIONS:
         subckt = None
-        for line in logical_lines((ROOT / path).read_text()):
+        for line in staging.logical_lines((ROOT / path).read_text()):
             words = line.split()
             if not words:
                 continue
@@ -53,27 +55,25 @@ def check_z_ratios(deck_text):
     """The deck's nz parameters must be the sections' own Z ratios, on both nodes of each pair."""
     given = {name.lower(): float(value) for name, value in re.findall(r"\bnz_(\w+)\s*=\s*([\d.]+)", deck_text)}
     totals = z_ratios()
-    for pair, (subckt, node, label) in PAIRS.items():
+    for pair, (subckt, node, label, _) in PAIRS.items():
         sides = {totals.get((subckt, f"{node}_{side}")) for side in "pn"}
         if len(sides) != 1 or None in sides:
-            raise SimulationError(f"cm_error: {label}: the sections give Z ratios {sides} on its two nodes")
+            raise staging.StageError(f"cm_error: {label}: the sections give Z ratios {sides} on its two nodes")
         if pair not in given or abs(given[pair] - sides.pop()) > 1e-9:
-            raise SimulationError(f"cm_error: {label}: nz_{pair} = {given.get(pair)} in the deck, "
+            raise staging.StageError(f"cm_error: {label}: nz_{pair} = {given.get(pair)} in the deck, "
                                   f"{totals[(subckt, node + '_p')]:g} in the sections")
 
 
 def run_sweeps(folder):
-    deck_text = DECK.read_text()
-    check_z_ratios(deck_text)
-    lines, _, nodesets = staged_nodesets(folder, deck_text, DECK, BANDS)
-    saved = " ".join(f"v({pair}_{side})" for pair in PAIRS for side in "pn") + " v(vcm)"
+    check_z_ratios(DECK.read_text())
+    circuit, nodesets = opened_nets.prepared(DECK, folder, BANDS, NAME)
+    saved = " ".join(f"v({PAIRS[pair][3]}_{side})" for pair in PAIRS for side in "pn") + " v(vcm)"
     for band in BANDS:
-        # both sweeps start from the balanced operating point that the node sets describe
+        voltages = opened_nets.operating_point(folder, NAME, circuit, band, nodesets[band])
+        # both sweeps start from the balanced operating point
         control = ["dc vimbalance 0 1 0.25", f"wrdata cm_error_{band}_push.txt {saved}",
                    "dc vimbalance 0 -1 -0.25", f"wrdata cm_error_{band}_pull.txt {saved}"]
-        path = write_deck(folder, f"cm_error_band{band}", f"common-mode error, band {band}",
-                          with_band(lines, band) + nodesets[band], control)
-        simulate(folder, path)
+        opened_nets.run_from(folder, NAME, circuit, band, voltages, control)
 
 
 def errors_mv(folder, band, pair):
@@ -83,7 +83,8 @@ def errors_mv(folder, band, pair):
         imbalance = data[next(iter(data))]
         if imbalance.size != 5 or abs(abs(imbalance[-1]) - 1) > 1e-9:
             raise SystemExit(f"cm_error_post: band {band}: the {sweep} sweep does not reach 20 % of the Z bias")
-        values.append(1e3 * ((data[f"v({pair}_p)"] + data[f"v({pair}_n)"]) / 2 - data["v(vcm)"]))
+        nets = PAIRS[pair][3]
+        values.append(1e3 * ((data[f"v({nets}_p)"] + data[f"v({nets}_n)"]) / 2 - data["v(vcm)"]))
     values = np.concatenate(values)
     if not np.isfinite(values).all():
         raise SystemExit(f"cm_error_post: band {band}, {PAIRS[pair][2]}: the sweep holds values that are not numbers")
