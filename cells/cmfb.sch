@@ -12,17 +12,19 @@ C {iopin.sym} -1250 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1250 480 0 0 {name=p2 lab=vss}
 C {iopin.sym} -1250 -110 0 0 {name=p3 lab=p}
 C {sg13g2_pr/rhigh.sym} -1050 -50 0 0 {name=RAP w=0.5u l=1600u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -930 -50 0 0 {name=CAP w=4.4u l=4.4u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} -930 -50 0 0 {name=CAP w=9.8u l=9.8u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} -640 0 0 1 {name=l1 sig_type=std_logic lab=avg}
 C {sg13g2_pr/rhigh.sym} -1050 50 0 0 {name=RAN w=0.5u l=1600u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -930 50 0 0 {name=CAN w=4.4u l=4.4u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} -930 50 0 0 {name=CAN w=9.8u l=9.8u model=cap_cmim spiceprefix=X m=1}
 C {iopin.sym} -1250 110 0 0 {name=p4 lab=n}
 T {RAP, RAN: rhigh 0.5u/1600u, 5.2 MOhm, and} -1250 160 0 0 0.16 0.16 {}
 T {3.4 MOhm at bcs and 85 C, so a low-pass pair} -1250 182 0 0 0.16 0.16 {}
 T {loses little Q to its own averaging} -1250 204 0 0 0.16 0.16 {}
-T {CAP, CAN: 29 fF across each resistor carry the} -1250 -210 0 0 0.16 0.16 {}
-T {average past the pole of the resistors' own} -1250 -188 0 0 0.16 0.16 {}
-T {capacitance and the pair's gate} -1250 -166 0 0 0.16 0.16 {}
+T {CAP, CAN: 146 fF across each resistor carry the} -1250 -276 0 0 0.16 0.16 {}
+T {average past the resistors' own capacitance, the} -1250 -254 0 0 0.16 0.16 {}
+T {pair's gate and the drawn wiring on avg, about} -1250 -232 0 0 0.16 0.16 {}
+T {0.2 pF together; they put 73 fF across the pair,} -1250 -210 0 0 0.16 0.16 {}
+T {which the sections' integrator MIMs allow for} -1250 -188 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -460 0 0 0 {name=MEA w=8u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
 C {lab_pin.sym} -440 0 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 1 {name=MEB w=8u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
@@ -67,12 +69,14 @@ C {lab_pin.sym} 520 -300 0 0 {name=l17 sig_type=std_logic lab=da}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 150 0 0 {name=MNO w=0.3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
 C {lab_pin.sym} 560 150 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {opin.sym} 820 -100 0 0 {name=p7 lab=vcmfb}
-C {sg13g2_pr/rppd.sym} 680 70 0 0 {name=RZ w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 70 0 0 {name=RZ w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 140 0 1 {name=l19 sig_type=std_logic lab=cz}
-C {sg13g2_pr/cap_cmim.sym} 680 210 0 0 {name=CC w=78u l=78u model=cap_cmim spiceprefix=X m=1}
-T {RZ: rppd 0.5u/100u, 52 kOhm,} 720 -20 0 0 0.16 0.16 {}
-T {the zero near 0.33 MHz} 720 2 0 0 0.16 0.16 {}
-T {CC: cmim 78u, 9 pF, the} 720 250 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 680 210 0 0 {name=CC w=78u l=117u model=cap_cmim spiceprefix=X m=1}
+T {RZ: rppd 0.5u/40u, 21 kOhm, sets the gain} 720 -64 0 0 0.16 0.16 {}
+T {above the zero, which keeps the 12 MHz band's} 720 -42 0 0 0.16 0.16 {}
+T {crossing below the pole of the vcmfb line} 720 -20 0 0 0.16 0.16 {}
+T {and the zero with CC near 0.56 MHz} 720 2 0 0 0.16 0.16 {}
+T {CC: cmim 78u x 117u, 13.7 pF, the} 720 250 0 0 0.16 0.16 {}
 T {dominant pole of the loop} 720 272 0 0 0.16 0.16 {}
 T {estimated wire loads, 1 fF per inner net} 900 330 0 0 0.16 0.16 {}
 C {capa.sym} 920 420 0 0 {name=CW0 m=1 value=1f}

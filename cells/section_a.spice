@@ -16,13 +16,13 @@ xb2 lp_n xfb bp_p vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank zr
 xi1 in_p xin bp_p vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank_split zratio=4.5 zratio1=4
 xi2 in_n xin bp_n vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank_split zratio=4.5 zratio1=4
 
-* integrator capacitors, floating
-xcbp bp_p bp_n cap_cmim w=98.94u l=98.94u
-xclp lpc_p lpc_n cap_cmim w=32.13u l=32.13u
+* integrator capacitors, floating, less the 73 fF that each CMFB's averaging capacitors put across its pair
+xcbp bp_p bp_n cap_cmim w=98.74u l=98.74u
+xclp lpc_p lpc_n cap_cmim w=31.52u l=31.52u
 
 * lead resistors with C_LP against the slices' excess phase
-xrlp lp_p lpc_p vss rppd w=1u l=2.5u b=0 m=1
-xrln lp_n lpc_n vss rppd w=1u l=2.5u b=0 m=1
+xrlp lp_p lpc_p vss rppd w=1u l=2.7u b=0 m=1
+xrln lp_n lpc_n vss rppd w=1u l=2.7u b=0 m=1
 
 * tied X nodes held down for the follower loops, each through a series resistor whose zero
 * below the loops' crossing keeps their phase margin in the 12 MHz band

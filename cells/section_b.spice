@@ -14,15 +14,16 @@ xb2 lp_n xfb bp_p vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank zr
 xi1 in_p xin bp_p vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank zratio=2.0
 xi2 in_n xin bp_n vbn vbp vcasn vcasp vcmfb_bp en2 en1 en0 vdd vss cccii_bank zratio=2.0
 
-* integrator capacitors, floating, less the capacitance that the drawn section adds to their nodes;
+* integrator capacitors, floating, less the capacitance that the drawn section and the CMFB's averaging
+* capacitors add to their nodes;
 * C_BP in two halves whose bottom plates load bp_p and bp_n alike
-xcbp1 bp_p bp_n cap_cmim w=38.00u l=90.31u
-xcbp2 bp_n bp_p cap_cmim w=38.00u l=90.31u
-xclp lpc_p lpc_n cap_cmim w=25.31u l=25.31u
+xcbp1 bp_p bp_n cap_cmim w=38.00u l=89.80u
+xcbp2 bp_n bp_p cap_cmim w=38.00u l=89.80u
+xclp lpc_p lpc_n cap_cmim w=24.54u l=24.54u
 
 * lead resistors with C_LP against the slices' excess phase, sized on the extracted section
-xrlp lp_p lpc_p vss rppd w=1u l=8.5u b=0 m=1
-xrln lp_n lpc_n vss rppd w=1u l=8.5u b=0 m=1
+xrlp lp_p lpc_p vss rppd w=1u l=9.9u b=0 m=1
+xrln lp_n lpc_n vss rppd w=1u l=9.9u b=0 m=1
 
 * tied X nodes held down for the follower loops, each through a series resistor whose zero
 * below the loops' crossing keeps their phase margin in the 12 MHz band; larger here than in

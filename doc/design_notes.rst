@@ -443,6 +443,75 @@ Removing the largest coupling onto a tied node (146 fF from lp_p to the input pa
 edited extraction changed no margin. The runs on the schematic and on edited extractions were scratch
 runs of the tied_x bench and its post script.
 
+The common-mode loops of the drawn section B
+--------------------------------------------
+
+The cmfb bench used to instance section B's core and its CMFB cells from the schematic, so its margins
+(62.1 degrees at worst) never saw the drawing. It now opens each vcmfb line inside the channel as the
+channel instances it, extracted section B included, and the cm_error bench brings the low-pass nodes out
+of the same sections. On the drawn section B the loops in the 4 MHz band read 40.7 (band-pass) and 33.7
+degrees (low-pass) at tt, 48.8 and 38.8 at slow_cold and 32.8 and 28.9 at fast_hot (``signoff sim ...
+cmfb`` on 5bd8daf at tt, and the same bench with its sweep starting at 10 kHz at the other two corners).
+The same bench on the schematic section B gives 68.0 and 68.1 degrees there at fast_hot.
+
+Each loop runs from the averaging resistors into the error pair, an integrator on vcmfb with a zero from
+RZ and CC, and the correction sinks into the node pair. The pair's common mode is not a plain integrator:
+the sinks and the fixed correction sources are uncascoded, so the node has a pole of its own, which falls
+with the enabled units and with the node's capacitance. In the 4 MHz band of the drawn section B it sits
+near 0.35 MHz at fast_hot, because the drawing puts 0.64 pF of wiring on each band-pass node. The loop then
+crosses at 0.6 to 0.9 MHz, where two low-frequency features cost most of the margin. The first is the
+averaging network. The 29 fF across each 5.2 MOhm resistor met the error pair's gate, the resistors' own
+capacitance and, in the drawing, 60 fF of wiring on avg (1 fF in the schematic), so at high frequency the
+divider fell to about a fifth and left a pole and a zero between 0.3 and 1.6 MHz. The second is the zero of
+RZ and CC at 0.33 MHz. In scratch runs of the fast_hot injections on the extraction with the sizes edited,
+removing CAP and CAN made the loops unstable (-16 degrees), four times their area gave 82.0 and 79.1
+degrees, and twice CC gave 43.8 and 43.0.
+
+The bench also showed that section A's band-pass loop has 43.7 degrees in the 12 MHz band at tt. The old
+bench held section A's inputs on vcm and the tap at code 16 in every band, while the channel has its inputs
+behind the coupling capacitors and the band's tap offset. With the
+schematic section B the new bench reads 35.0 degrees there at fast_hot, against 65.4 on the old one. Which of
+the two moves this loop so much was not traced. In that band the node pole lies near 5 MHz and the
+loop crosses at 5 to 7 MHz, close to the pole of RZ with the vcmfb line. A larger CAP lifts the high-frequency gain and
+makes this loop worse, so RZ has to fall with it, and CC has to grow so that the zero stays below the 4 MHz
+band's crossing. The attempts, each the worst of the 16 loops, on scratch copies of the injection decks of
+the drawn section with the sizes edited in the extraction and in the schematic CMFB of section A:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CAP and CAN, RZ, CC
+     - fast_hot
+     - slow_cold
+   * - 87 fF, 52 kOhm, 9 pF
+     - 36.7 degrees, section A band-pass, 12 MHz band
+     - not run
+   * - 87 fF, 26 kOhm, 9 pF
+     - 42.1, section B low-pass, 4 MHz band
+     - not run
+   * - 146 fF, 26 kOhm, 9 pF
+     - 54.8, section A band-pass, 12 MHz band
+     - 48.7, the same loop (51.1 at tt)
+   * - 146 fF, 21 kOhm, 9 pF
+     - 50.1, section B low-pass, 4 MHz band
+     - 57.2, section A band-pass, 12 MHz band
+   * - 146 fF, 21 kOhm, 13.7 pF
+     - 57.4, section B low-pass, 4 MHz band
+     - 59.5, section A band-pass, 12 MHz band
+
+The last row is drawn: CAP and CAN 9.8u square, RZ 0.5u/40u and CC 78u by 117u. The cmfb bench on the
+redrawn section reads 60.1 to 101.1 degrees at tt, 59.6 to 101.2 at slow_cold and 57.7 to 103.8 at
+fast_hot (``signoff sim ... cmfb`` on the redrawn tree before the lead change below, which the common mode
+does not see).
+
+The averaging capacitors put 73 fF across each node pair, 58 fF more than before, which lowered f0 and, on
+the low-pass pairs, Q. C_BP and C_LP of both sections are smaller by those 58 fF, and the lead resistors
+keep R·C_LP² so that their phase lead stays the same (section A 2.7 um). In section B that left Q at 3.192
+in the 12 MHz band at fast_hot against 3.161, and a lead of 9.9 um instead of 9.6 um brings it to 2.673 to
+2.859 at tt, 2.625 to 2.832 at slow_cold and 2.740 to 3.105 at fast_hot (``signoff sim`` of the section_b
+bench at each corner). The ac bench then reads gain -0.269 to -0.016 dB at tt, -0.772 to -0.100 dB at
+slow_cold and 0.403 to 0.756 dB at fast_hot, and the cm_error bench 1.36 to 1.72 mV at tt and 6.01 to 11.87 mV at fast_hot.
+
 The slices leave saturation at ss, 1.14 V and 85 C
 --------------------------------------------------
 
@@ -471,8 +540,7 @@ band now sets the tap.
 
 With the offsets (``signoff sim`` at tt on the offset change, before the tied X resistors above), the ac bench
 reads f0 3.944, 5.886, 7.906 and 11.859 MHz and gain 0.421 to 0.904 dB, and the trim bench picks code 15
-with a predicted worst error of 0.715 % and a measured worst of 2.877 % over -40 to 85 C. The cm_error and
-cmfb benches keep the tap at code 16 in every band, because their staging runs at band 0 only.
+with a predicted worst error of 0.715 % and a measured worst of 2.877 % over -40 to 85 C.
 
 The function bench read its 4 MHz window in the start-up
 ---------------------------------------------------------
