@@ -97,6 +97,10 @@ what that run gave. Runs named "slice bench" or "replica bench" are the block be
      - cm_error bench, 20 % imbalance swept both ways: 1.57, 0.81 and 9.3 mV at tt, slow_cold and
        fast_hot. Over 5 mismatch samples at tt it fails (168 to 254 mV on two lp pairs), because the
        pull-out side of the slices' range is used up; on the pending list
+   * - Drawn, section B's common-mode loops had 29 to 49 degrees in the 4 MHz band
+     - blocks cmfb_margin
+     - Averaging capacitors 146 fF, RZ 21 kOhm, CC 13.7 pF; cmfb and cm_error benches open the drawn section
+     - cmfb bench: worst 60.1, 59.6 and 57.7 degrees at tt, slow_cold and fast_hot
    * - The cascode lines put the NMOS cascodes in triode, and the tails had 20 mV left at slow_cold
      - blocks every row at the corners
      - vcasn follows vcm through a unit tail and an rppd; the tail is two 2u/1u fingers with a 4u/0.13u
@@ -151,9 +155,10 @@ what that run gave. Runs named "slice bench" or "replica bench" are the block be
      - Post-script tests in tests/
    * - The loop's phase margin was computed outside the tested code
      - a wrong margin could pass
-     - loop and cmfb benches write both injections and use ``measure.stability``, with gain margin
-     - Loop bench at tt: 100.7 to 101.1 degrees, gain margin 11.2 to 11.4 dB; cmfb bench: worst 62.2,
-       62.9 and 59.7 degrees at tt, slow_cold and fast_hot
+     - loop and cmfb benches write both injections and use ``measure.stability``, the loop bench with
+       gain margin
+     - Loop bench at tt: 100.7 to 101.1 degrees, gain margin 11.2 to 11.4 dB; the cmfb bench's figures
+       are in the row on section B's common-mode loops
    * - Figures without a run behind them, and a stale netlist could be used
      - wrong figures could ship
      - Every figure names its run; netlisting fails when xschem writes no netlist
