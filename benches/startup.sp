@@ -2,8 +2,8 @@
 
 .param ramp=1u trim_code=16
 
-* supply ramp from zero. The controller holds the enables at 000 in reset and loads band 3 (110), the
-* largest tail load, 0.5 us after the ramp, as a 20 MHz clock would after rst_n rises.
+* Supply ramp from zero. The controller's reset loads the band 0 enables (010); this deck instead holds
+* them low through the ramp and loads band 3 (110), the largest tail load, 0.5 us after it.
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vss vss 0 0
 ven en_drv 0 pwl(0 0 {ramp+0.5u} 0 {ramp+0.501u} {vdd})

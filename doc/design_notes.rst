@@ -96,7 +96,8 @@ The start-up bench stops on the slow ramp
 -----------------------------------------
 
 With the 1 us supply ramp the loop settles in 6.84 us at tt and 9.68 us at slow_cold (bench runs on
-681ac26, enables loaded 0.5 us after the ramp as the controller in reset does). With the 100 us ramp
+681ac26, enables held low through the ramp and loaded 0.5 us after it; the controller's reset loads the
+band 0 enables, 010, instead). With the 100 us ramp
 every run stops with "timestep too small" at a supply near 0.5 V: 40.3 us at tt and 55.0 us at
 slow_cold, always reported on en2. We tried reltol 1e-3, the trapezoidal method, gmin 1e-10, 20 fF on
 the enable pins and holding the enables low through the ramp, and the run stopped at the same time in
@@ -262,7 +263,8 @@ ran the channel's operating point at slow_cold in scratch decks to find out why.
   cascode-bias cells sink far more than the vcm regulator can source once vbn is high, vcm collapses,
   the replica's steered drain turns off and the amplifier holds vbn up. The start-up senses drain 1,
   which still carries current in that state, so it never fires. With the enables held low through the
-  ramp, as the controller in reset drives them, the start-up bench settles normally (9.68 us).
+  ramp, as the start-up deck holds them (the controller's reset loads the band 0 enables, 010, instead),
+  the start-up bench settled normally (9.68 us).
 - With the sense fingers on drain 2 and a PMOS switch from kickb pulling x to vcm, the kick does catch
   that state, but the ramped transient then stops with "timestep too small" around 1 us under every
   option we tried (reltol 1e-3, trapezoidal, gmin 1e-10, rshunt 1e12). That change is not in.

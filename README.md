@@ -33,6 +33,11 @@ only), unless the table says otherwise; none comes from the model, which is not 
 `.ci/run` on a clean clone of commit 88b60ce. A figure from a later single-bench run names the command
 (`signoff sim signoff/channel_filter.toml BENCH --corner CORNER`) and its commit.
 
+out_p and out_n are section B's band-pass nodes. Every figure holds with 200 fF on each, and a larger load
+lowers f0, raises the gain and lowers the common-mode loop margin. The trim code is chosen at 27 C as the code
+whose worst f0 error over the four bands is smallest, and each band then runs at that code plus its tap
+offset (0, 1, 1 and 2 codes).
+
 ![AC response at tt](doc/response_tt.png)
 
 The plot is made by `scripts/plot_response.py` from the ac bench folder of the CI run at tt (trim code 16).
