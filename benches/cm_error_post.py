@@ -61,7 +61,7 @@ def check_z_ratios(deck_text):
             raise staging.StageError(f"cm_error: {label}: the sections give Z ratios {sides} on its two nodes")
         if pair not in given or abs(given[pair] - sides.pop()) > 1e-9:
             raise staging.StageError(f"cm_error: {label}: nz_{pair} = {given.get(pair)} in the deck, "
-                                  f"{totals[(subckt, node + '_p')]:g} in the sections")
+                                     f"{totals[(subckt, node + '_p')]:g} in the sections")
 
 
 def run_sweeps(folder):
