@@ -69,15 +69,16 @@ C {lab_pin.sym} 520 -300 0 0 {name=l17 sig_type=std_logic lab=da}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 150 0 0 {name=MNO w=0.3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m"}
 C {lab_pin.sym} 560 150 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {opin.sym} 820 -100 0 0 {name=p7 lab=vcmfb}
-C {sg13g2_pr/rppd.sym} 680 70 0 0 {name=RZ w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 70 0 0 {name=RZ w=0.5u l=45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 140 0 1 {name=l19 sig_type=std_logic lab=cz}
-C {sg13g2_pr/cap_cmim.sym} 680 210 0 0 {name=CC w=78u l=117u model=cap_cmim spiceprefix=X m=1}
-T {RZ: rppd 0.5u/40u, 21 kOhm, sets the gain} 720 -64 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 680 210 0 0 {name=CC w=78u l=78u model=cap_cmim spiceprefix=X m=1}
+T {RZ: rppd 0.5u/45u, 23 kOhm, sets the gain} 720 -64 0 0 0.16 0.16 {}
 T {above the zero, which keeps the 12 MHz band's} 720 -42 0 0 0.16 0.16 {}
 T {crossing below the pole of the vcmfb line} 720 -20 0 0 0.16 0.16 {}
-T {and the zero with CC near 0.56 MHz} 720 2 0 0 0.16 0.16 {}
-T {CC: cmim 78u x 117u, 13.7 pF, the} 720 250 0 0 0.16 0.16 {}
-T {dominant pole of the loop} 720 272 0 0 0.16 0.16 {}
+T {and the zero with CC near 0.74 MHz} 720 2 0 0 0.16 0.16 {}
+T {CC: cmim 78u, 9 pF, the dominant pole;} 720 250 0 0 0.16 0.16 {}
+T {no larger, because a tenth of the error} 720 272 0 0 0.16 0.16 {}
+T {pair's current charges it at power-up} 720 294 0 0 0.16 0.16 {}
 T {estimated wire loads, 1 fF per inner net} 900 330 0 0 0.16 0.16 {}
 C {capa.sym} 920 420 0 0 {name=CW0 m=1 value=1f}
 C {lab_pin.sym} 920 390 0 0 {name=l20 sig_type=std_logic lab=avg}

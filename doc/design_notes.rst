@@ -475,7 +475,7 @@ behind the coupling capacitors and the band's tap offset. With the
 schematic section B the new bench reads 35.0 degrees there at fast_hot, against 65.4 on the old one. Which of
 the two moves this loop so much was not traced. In that band the node pole lies near 5 MHz and the
 loop crosses at 5 to 7 MHz, close to the pole of RZ with the vcmfb line. A larger CAP lifts the high-frequency gain and
-makes this loop worse, so RZ has to fall with it, and CC has to grow so that the zero stays below the 4 MHz
+makes this loop worse, so RZ has to fall with it, which moves the zero of RZ and CC up towards the 4 MHz
 band's crossing. The attempts, each the worst of the 16 loops, on scratch copies of the injection decks of
 the drawn section with the sizes edited in the extraction and in the schematic CMFB of section A:
 
@@ -500,11 +500,18 @@ the drawn section with the sizes edited in the extraction and in the schematic C
    * - 146 fF, 21 kOhm, 13.7 pF
      - 57.4, section B low-pass, 4 MHz band
      - 59.5, section A band-pass, 12 MHz band
+   * - 146 fF, 23 kOhm, 9 pF
+     - 54.0, section B low-pass, 4 MHz band
+     - 52.4, section A band-pass, 12 MHz band (54.1 at tt)
 
-The last row is drawn: CAP and CAN 9.8u square, RZ 0.5u/40u and CC 78u by 117u. The cmfb bench on the
-redrawn section reads 60.1 to 101.1 degrees at tt, 59.6 to 101.2 at slow_cold and 57.7 to 103.8 at
-fast_hot (``signoff sim ... cmfb`` on the redrawn tree before the lead change below, which the common mode
-does not see).
+The fifth row was drawn first and held the cmfb row (57.7 degrees at worst, CI run on 10708ab), but the
+whole filter then missed function_typical: the 4 MHz window at tt moved from 0.899 to 0.059 dB after the
+power-up, against about 0.12 dB before. At power-up vcmfb charges CC from a tenth of the error pair's
+current, so a larger CC delays the sections' common mode. CC therefore stays at 9 pF, and RZ takes the
+value between the two tried with it. The last row is drawn: CAP and CAN 9.8u square, RZ 0.5u/45u and CC
+78u square. The cmfb bench on it reads 54.2 to 95.5 degrees at tt, 52.6 to 94.8 at slow_cold and 54.4 to
+95.4 at fast_hot, and the function bench at tt -0.345 to -0.043 dB (``signoff sim`` of each bench on the
+redrawn tree).
 
 The averaging capacitors put 73 fF across each node pair, 58 fF more than before, which lowered f0 and, on
 the low-pass pairs, Q. C_BP and C_LP of both sections are smaller by those 58 fF, and the lead resistors

@@ -99,8 +99,8 @@ what that run gave. Runs named "slice bench" or "replica bench" are the block be
        pull-out side of the slices' range is used up; on the pending list
    * - Drawn, section B's common-mode loops had 29 to 49 degrees in the 4 MHz band
      - blocks cmfb_margin
-     - Averaging capacitors 146 fF, RZ 21 kOhm, CC 13.7 pF; cmfb and cm_error benches open the drawn section
-     - cmfb bench: worst 60.1, 59.6 and 57.7 degrees at tt, slow_cold and fast_hot
+     - Averaging capacitors 146 fF, RZ 23 kOhm; cmfb and cm_error benches open the drawn section
+     - cmfb bench: worst 54.2, 52.6 and 54.4 degrees at tt, slow_cold and fast_hot
    * - The cascode lines put the NMOS cascodes in triode, and the tails had 20 mV left at slow_cold
      - blocks every row at the corners
      - vcasn follows vcm through a unit tail and an rppd; the tail is two 2u/1u fingers with a 4u/0.13u
