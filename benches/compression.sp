@@ -7,10 +7,27 @@
 .include ../cells/section_b.spice
 .include ../cells/cccii_bank.spice
 
-* tone at the band's nominal f0 in steps of 4, 10, 20, 30, 40, 50, 60, 75 mV peak differential
+* Tone at the band's nominal f0 in steps of 4, 10, 20, 30, 40, 50, 60, 75 mV peak differential: one sine
+* source per step in series, each starting at its step in phase with the others. With sig driven by
+* independent voltage sources, Newton finds the held operating point as in the ac bench, where a
+* behavioural source of the same tone, or a current into a resistor, stopped it. The 1 MOhm loads give
+* the inner nodes and sig a diagonal entry, so KLU accepts the node sets that staging puts on them.
 .param f_tone={band==0 ? 4e6 : band==1 ? 6e6 : band==2 ? 8e6 : 12e6} dwell={8/f_tone}
-bsig sig 0 v = pwl(time, {0*dwell}, 4m, {1*dwell-20n}, 4m, {1*dwell}, 10m, {2*dwell-20n}, 10m, {2*dwell}, 20m, {3*dwell-20n}, 20m, {3*dwell}, 30m, {4*dwell-20n}, 30m, {4*dwell}, 40m, {5*dwell-20n}, 40m, {5*dwell}, 50m, {6*dwell-20n}, 50m, {6*dwell}, 60m, {7*dwell-20n}, 60m, {7*dwell}, 75m, {8*dwell-20n}, 75m)*sin(2*pi*{f_tone}*time)
-* A load on sig gives the node a diagonal entry, so KLU accepts the node set that staging puts on it.
+vsig0 tone1 0 sin(0 4m {f_tone} 0)
+vsig1 tone2 tone1 sin(0 6m {f_tone} {1*dwell})
+vsig2 tone3 tone2 sin(0 10m {f_tone} {2*dwell})
+vsig3 tone4 tone3 sin(0 10m {f_tone} {3*dwell})
+vsig4 tone5 tone4 sin(0 10m {f_tone} {4*dwell})
+vsig5 tone6 tone5 sin(0 10m {f_tone} {5*dwell})
+vsig6 tone7 tone6 sin(0 10m {f_tone} {6*dwell})
+vsig7 sig tone7 sin(0 15m {f_tone} {7*dwell})
+rtone1 tone1 0 1meg
+rtone2 tone2 0 1meg
+rtone3 tone3 0 1meg
+rtone4 tone4 0 1meg
+rtone5 tone5 0 1meg
+rtone6 tone6 0 1meg
+rtone7 tone7 0 1meg
 rsig sig 0 1meg
 
 .save v(in_p) v(in_n) v(out_p) v(out_n)

@@ -583,6 +583,15 @@ band 1 at the full pull-out imbalance. We take it to be the correction range run
 same sample read 284.54 mV in the CI run on dc03c7f, but did not check it. It is not mended, and the
 cm_error_mismatch row lists it.
 
+The compression bench's held op stopped in bands 0 and 1 at tt with the CMFB sizes above, in the first two
+attempts, where the ac bench's identical held op converged at once. In the CI run on 10708ab each failed
+attempt ran 12 to 14 minutes before it gave up, so the bench reached the 30-minute limit at every corner.
+In scratch copies of the held deck the op converged with sig driven by a voltage source and stopped with
+the bench's behavioural tone source or with any resistor alone holding sig, even one of 1 Ohm. The tone is
+now a series chain of sine sources, one per amplitude step, and the held op of every band at tt converges in
+its first attempt. The bench then reads 48.63 to 57.54 mV at tt in 25 minutes of one core (``signoff sim``
+of the compression bench at tt on the change), so it runs with a limit of 45 minutes.
+
 Benches that stopped in the CI run on 702740d
 ---------------------------------------------
 

@@ -1,4 +1,4 @@
-"""The band changes, tones and clock bursts of the whole-filter decks agree with their post scripts."""
+"""The band changes, tones, clock bursts and tone steps of the transient decks agree with their post scripts."""
 
 import pathlib
 import re
@@ -9,6 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import compression_post  # noqa: E402
 import function_post  # noqa: E402
 import switching_post  # noqa: E402
 from staging import logical_lines  # noqa: E402
@@ -90,3 +91,30 @@ def test_function_windows_end_at_the_band_changes():
     cycles, starts = clock_bursts(lines)
     assert cycles >= 6
     assert starts == pytest.approx(changes[:3], abs=1e-12)
+
+
+def compression_steps(lines):
+    """(amplitude in V, start in dwells) of each sine source, in their series order from ground to sig."""
+    sources = {}
+    for line in lines:
+        match = re.fullmatch(r"vsig\d+ (\S+) (\S+) sin\(0 (\S+) \{f_tone\} (\S+)\)", line.strip())
+        if match:
+            top, bottom, amplitude, start = match.groups()
+            start = 0 if start == "0" else float(re.fullmatch(r"\{(\d+)\*dwell\}", start).group(1))
+            sources[bottom] = (top, seconds(amplitude.replace("m", "e-3")), start)
+    steps, node = [], "0"
+    while node in sources:
+        node, amplitude, start = sources.pop(node)
+        steps.append((amplitude, start))
+    assert node == "sig" and not sources
+    return steps
+
+
+def test_compression_steps_are_the_posts_amplitudes():
+    lines = deck("compression.sp")
+    dwell = next(re.search(r"dwell=\{(\d+)/f_tone\}", line).group(1) for line in lines if "dwell=" in line)
+    assert int(dwell) == compression_post.PERIODS_PER_STEP
+    steps = compression_steps(lines)
+    assert [start for _, start in steps] == list(range(len(compression_post.STEPS_MV)))
+    totals = [sum(amplitude for amplitude, _ in steps[:index + 1]) * 1e3 for index in range(len(steps))]
+    assert totals == pytest.approx(compression_post.STEPS_MV, abs=1e-9)
