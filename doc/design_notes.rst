@@ -103,6 +103,12 @@ slow_cold, always reported on en2. We tried reltol 1e-3, the trapezoidal method,
 the enable pins and holding the enables low through the ramp, and the run stopped at the same time in
 each case.
 
+On be1ca3e the 1 us ramp fails at slow_cold too: the bias loop does not start. From the end of the ramp
+vbn climbs and vcm falls, and loading the enables at 1.5 us does not turn them back; at 1.92 us they read
+0.77 V and 0.24 V, the latched state of the slow_cold operating points below, and at 1.93 us the run
+stops with "timestep too small" (``signoff sim ... startup --corner slow_cold`` on be1ca3e, and a scratch
+copy of its deck that prints vbn and vcm). The 100 us ramp stops at 55.0 us in the same run.
+
 We then cut the bench down in scratch decks at tt with the 100 us ramp only, saving the bias loop's nodes.
 The stop is the first release of the start-up. At 40.296 us (supply 0.484 V) sense is rising fast through
 the inverter's threshold and kick has just begun to fall. With section A alone the run stops at 40.60 us,
@@ -264,7 +270,7 @@ ran the channel's operating point at slow_cold in scratch decks to find out why.
   the replica's steered drain turns off and the amplifier holds vbn up. The start-up senses drain 1,
   which still carries current in that state, so it never fires. With the enables held low through the
   ramp, as the start-up deck holds them (the controller's reset loads the band 0 enables, 010, instead),
-  the start-up bench settled normally (9.68 us).
+  the start-up bench settled normally on 681ac26 (9.68 us); on be1ca3e it no longer does (above).
 - With the sense fingers on drain 2 and a PMOS switch from kickb pulling x to vcm, the kick does catch
   that state, but the ramped transient then stops with "timestep too small" around 1 us under every
   option we tried (reltol 1e-3, trapezoidal, gmin 1e-10, rshunt 1e12). That change is not in.
