@@ -524,8 +524,11 @@ the low-pass pairs, Q. C_BP and C_LP of both sections are smaller by those 58 fF
 keep R·C_LP² so that their phase lead stays the same (section A 2.7 um). In section B that left Q at 3.192
 in the 12 MHz band at fast_hot against 3.161, and a lead of 9.9 um instead of 9.6 um brings it to 2.673 to
 2.859 at tt, 2.625 to 2.832 at slow_cold and 2.740 to 3.105 at fast_hot (``signoff sim`` of the section_b
-bench at each corner). The ac bench then reads gain -0.269 to -0.016 dB at tt, -0.772 to -0.100 dB at
-slow_cold and 0.403 to 0.756 dB at fast_hot, and the cm_error bench 1.36 to 1.72 mV at tt and 6.01 to 11.87 mV at fast_hot.
+bench at each corner, with CC at 13.7 pF). The ac bench then read gain -0.269 to -0.016 dB at tt, -0.772
+to -0.100 dB at slow_cold and 0.403 to 0.756 dB at fast_hot, and the cm_error bench 1.36 to 1.72 mV at tt
+and 6.01 to 11.87 mV at fast_hot. With CC back at 9 pF the CI run on 832b3d6 reads gain -0.265 to -0.013,
+-0.768 to -0.097 and 0.407 to 0.759 dB at the three corners, and cm_error 1.36 to 1.72, 0.81 to 0.83 and
+6.01 to 11.87 mV.
 
 The slices leave saturation at ss, 1.14 V and 85 C
 --------------------------------------------------

@@ -94,13 +94,14 @@ what that run gave. Runs named "slice bench" or "replica bench" are the block be
    * - The correction range and the error amplifier's gain left 160 mV of common-mode error
      - blocks every row at slow_cold and fast_hot
      - Integrating error amplifier into a high-impedance vcmfb (cmfb.sch); fixed source 20 % of the Z bias
-     - cm_error bench, 20 % imbalance swept both ways: 1.57, 0.81 and 9.3 mV at tt, slow_cold and
-       fast_hot. Over 5 mismatch samples at tt it fails (168 to 254 mV on two lp pairs), because the
-       pull-out side of the slices' range is used up; on the pending list
+     - cm_error bench, 20 % imbalance swept both ways, section B extracted: 1.72, 0.83 and 11.87 mV at
+       tt, slow_cold and fast_hot (CI run on 832b3d6). Over 5 mismatch samples at tt it fails (86.06 mV
+       on sample 5, and sample 4 stops in its operating point); on the pending list
    * - Drawn, section B's common-mode loops had 29 to 49 degrees in the 4 MHz band
      - blocks cmfb_margin
      - Averaging capacitors 146 fF, RZ 23 kOhm; cmfb and cm_error benches open the drawn section
-     - cmfb bench: worst 54.2, 52.6 and 54.4 degrees at tt, slow_cold and fast_hot
+     - cmfb bench, section B extracted: worst 54.2, 52.6 and 54.4 degrees at tt, slow_cold and fast_hot
+       (CI run on 832b3d6)
    * - The cascode lines put the NMOS cascodes in triode, and the tails had 20 mV left at slow_cold
      - blocks every row at the corners
      - vcasn follows vcm through a unit tail and an rppd; the tail is two 2u/1u fingers with a 4u/0.13u
