@@ -526,9 +526,7 @@ in the 12 MHz band at fast_hot against 3.161, and a lead of 9.9 um instead of 9.
 2.859 at tt, 2.625 to 2.832 at slow_cold and 2.740 to 3.105 at fast_hot (``signoff sim`` of the section_b
 bench at each corner, with CC at 13.7 pF). The ac bench then read gain -0.269 to -0.016 dB at tt, -0.772
 to -0.100 dB at slow_cold and 0.403 to 0.756 dB at fast_hot, and the cm_error bench 1.36 to 1.72 mV at tt
-and 6.01 to 11.87 mV at fast_hot. With CC back at 9 pF the CI run on 832b3d6 reads gain -0.265 to -0.013,
--0.768 to -0.097 and 0.407 to 0.759 dB at the three corners, and cm_error 1.36 to 1.72, 0.81 to 0.83 and
-6.01 to 11.87 mV.
+and 6.01 to 11.87 mV at fast_hot. The README gives the figures with CC back at 9 pF.
 
 The slices leave saturation at ss, 1.14 V and 85 C
 --------------------------------------------------
@@ -600,6 +598,13 @@ the bench's behavioural tone source or with any resistor alone holding sig, even
 now a series chain of sine sources, one per amplitude step, and the held op of every band at tt converges in
 its first attempt. The bench then reads 48.63 to 57.54 mV at tt in 25 minutes of one core (``signoff sim``
 of the compression bench at tt on the change), so it runs with a limit of 45 minutes.
+
+In a clean-clone CI run on be1ca3e the noise bench then ran out of its 30 minutes at every corner (26 to 29
+minutes to its last band), and so did the trim search at tt and on two mismatch samples and the switching
+bench at tt. With eight jobs on the machine each ran slower than on a free core. They now have 60 minutes,
+and function_trimmed, which runs the trim search before its transient, has 90. In the CI run on 832b3d6
+all of them finished within their limits; where one gave no value, a held op stopped or the post script
+refused the output.
 
 Benches that stopped in the CI run on 702740d
 ---------------------------------------------
