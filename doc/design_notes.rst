@@ -606,6 +606,15 @@ and function_trimmed, which runs the trim search before its transient, has 90. I
 all of them finished within their limits; where one gave no value, a held op stopped or the post script
 refused the output.
 
+The cascode-bias cell draws its two mirror resistors as one rppd instance with m=2. Drawn as two
+instances of m=1 in parallel, which is the same circuit, the section_b sign-off still passed LVS and DRC
+and read the same Q at tt and slow_cold, but at fast_hot the section's operating point landed in the other
+state of the bias loop: vbn 0.642 V and vbp 0.319 V against 0.310 and 0.750 V, so the bench found no
+lower -3 dB edge (``signoff run signoff/section_b.toml`` on a working copy of 338c237 with that cell
+edited). The order of the devices alone chose the state, so the operating point at fast_hot is not
+unique. The cell keeps m=2 until the second state is removed from the loop; the cause was not traced
+further.
+
 Benches that stopped in the CI run on 702740d
 ---------------------------------------------
 
