@@ -18,7 +18,7 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
     # search as the trim bench does it
-    calibration = trim.channel_f0(folder, trim.CALIBRATION_CODE, 27)
+    calibration, _ = trim.channel_f0(folder, trim.CALIBRATION_CODE, 27)
     code, errors = trim.choose(folder, calibration)
     print(f"trim_code = {code}")
     print(f"predicted_worst_error_pct = {100 * errors[code]:.3f}")

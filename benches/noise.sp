@@ -19,14 +19,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+compose nominal values 4e6 6e6 8e6 12e6
+
+* Both sweeps span an octave either side of the band's nominal f0, which holds its -3 dB edges at every
+* corner and code; the post script fails a band whose edges fall outside. The default solver that .noise
+* needs takes about 1.1 s a point on this netlist, so the sweeps cover no more than that.
 foreach b 0 1 2 3
   alterparam band = $b
   reset
   optran 0 0 0 100n 80u 0
-  ac dec 100 1e6 40e6
+  let f_start = nominal[$b]/2
+  let f_stop = nominal[$b]*2
+  ac dec 100 $&f_start $&f_stop
   let gain = db((v(out_p)-v(out_n))/(v(in_p)-v(in_n)))
   wrdata noise_ac_band{$b}.txt gain
-  noise v(out_p,out_n) vsig dec 100 1e6 40e6
+  noise v(out_p,out_n) vsig dec 100 $&f_start $&f_stop
   setplot previous
   wrdata noise_band{$b}.txt inoise_spectrum
 end

@@ -220,8 +220,27 @@ def bias_stage(folder, bias, band, own_nodesets, prefix):
     return loop
 
 
-def stage_nodesets(folder, lines, bands):
-    """Node sets of the whole deck for every band."""
+def seed_nodesets(voltages, skip):
+    """Node sets from a solved operating point, without the nodes that KLU or the held deck refuse."""
+    return [f".nodeset {node}={value}" for node, value in voltages.items()
+            if node not in skip and "vstage" not in node and "xbias." not in node
+            and not re.search(r"_int\d+\)$", node)]
+
+
+def nodeset_voltages(nodesets):
+    """{node: value} of a list of .nodeset lines, one node each, as stage_nodesets returns them."""
+    return dict(line.split(None, 1)[1].split("=", 1) for line in nodesets)
+
+
+def stage_nodesets(folder, lines, bands, seeds=None):
+    """Node sets of the whole deck for every band.
+
+    seeds, where given, holds the voltages of each band from an earlier staging of the same circuit in the
+    same run (another code or temperature): the held op of that band starts from them first. Without seeds,
+    a band after the first that fails from the deck's own node sets starts next from the held op of the band
+    before it. Either start only places Newton: the operating point is the deck's own, and where Newton
+    fails from it the other tries follow.
+    """
     own_nodesets = [line for line in lines if line.lower().startswith(".nodeset")]
     lines = [line for line in lines if not line.lower().startswith(".nodeset")]
     instance, prefix = bias_place(lines)
@@ -277,6 +296,8 @@ def stage_nodesets(folder, lines, bands):
     # nothing else touches.
     held_nodes = grounded_source_nodes(lines)
 
+    bias_nodes = {f"v({prefix}{net})" for net in BIAS_LINES}
+    previous = None
     for band in bands:
         band_lines = with_band(held_lines, band) if has_band else held_lines
         band_lines = [" ".join([".param"] + [f"stage_{net}={loops[band][f'v({net})']}" for net in BIAS_LINES]),
@@ -284,7 +305,16 @@ def stage_nodesets(folder, lines, bands):
         # Last, without the deck's own node sets: a set that starts Newton well at one corner (the flat nets
         # of the extracted section B at fast_hot) can stop it at another (tt, trim code 15).
         bare = [line for line in band_lines if line not in own_nodesets]
-        for attempt, (deck, method) in enumerate([(band_lines, method) for method in methods] + [(bare, [FALLBACK, "op"])]):
+        # From a solved op of this circuit: the same band at another code or temperature converges by plain
+        # Newton (9 s against 19 s with gmin stepping at tt, 85 C), so it goes first. The band before it
+        # still needs gmin stepping and is slower than the deck's own sets where those work, but it got
+        # band 1 going where they stopped (scratch runs on 832b3d6), so it comes second.
+        tries = [(band_lines, method) for method in methods] + [(bare, [FALLBACK, "op"])]
+        if seeds and seeds.get(band):
+            tries.insert(0, (bare + seed_nodesets(seeds[band], held_nodes | bias_nodes), [FALLBACK, "op"]))
+        elif previous:
+            tries.insert(1, (bare + seed_nodesets(previous, held_nodes | bias_nodes), [FALLBACK, "op"]))
+        for attempt, (deck, method) in enumerate(tries):
             path = write_deck(folder, f"stage_held_band{band}", f"the deck with its bias lines held, band {band}",
                               deck, method + [f"wrnodev stage_band{band}.ic"])
             try:
@@ -295,7 +325,7 @@ def stage_nodesets(folder, lines, bands):
                 failure = error
         else:
             raise failure
-    bias_nodes = {f"v({prefix}{net})" for net in BIAS_LINES}
+        previous = node_voltages(folder / f"stage_band{band}.ic")
     nodesets = {}
     for band in bands:
         voltages = {}

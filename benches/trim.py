@@ -73,14 +73,18 @@ def with_code(lines, code):
     return result
 
 
-def channel_f0(folder, code, temperature):
-    """f0 of the four bands at one code and temperature, in Hz."""
+def channel_f0(folder, code, temperature, seeds=None):
+    """f0 of the four bands at one code and temperature, in Hz, and each band's node sets.
+
+    seeds: node sets of an earlier evaluation in this run, from which the staging's held ops start.
+    """
     name = f"code{code}_t{temperature}".replace("-", "m")
     deck = folder / f"{name}_deck.sp"
     deck.write_text(channel_deck(code, temperature, name))
     lines, control = staging.split_deck(deck)
     lines = with_code(lines, code)
-    lines, nodesets = staging.stage_nodesets(folder, lines, BANDS)
+    lines, nodesets = staging.stage_nodesets(
+        folder, lines, BANDS, seeds and {band: staging.nodeset_voltages(seeds[band]) for band in BANDS})
     for band in BANDS:
         path = staging.write_deck(folder, f"{name}_b{band}", f"trim evaluation, code {code}, {temperature} C, band {band}",
                                   staging.with_band(lines, band) + nodesets[band], staging.unrolled(control, band))
@@ -89,7 +93,7 @@ def channel_f0(folder, code, temperature):
     for band in BANDS:
         sweep = wrdata.read(folder / f"{name}_band{band}.txt")
         f0.append(response.centre_frequency(sweep["frequency"], sweep["gain"]))
-    return f0
+    return f0, nodesets
 
 
 def proxy_deck(codes):
@@ -182,14 +186,15 @@ def choose(folder, calibration):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     try:
-        calibration = channel_f0(folder, CALIBRATION_CODE, 27)
+        calibration, seeds = channel_f0(folder, CALIBRATION_CODE, 27)
         code, errors = choose(folder, calibration)
         print(f"trim_code = {code}")
         print(f"predicted_worst_error_pct = {100 * errors[code]:.3f}")
         if code in (CODES[0], CODES[-1]):
             print(f"trim: the search ended on code {code}, the end of the range, so f0 may lie outside it")
         for temperature in TEMPERATURES:
-            measured = calibration if (code, temperature) == (CALIBRATION_CODE, 27) else channel_f0(folder, code, temperature)
+            measured = (calibration if (code, temperature) == (CALIBRATION_CODE, 27)
+                        else channel_f0(folder, code, temperature, seeds)[0])
             for f0, nominal in zip(measured, NOMINAL_HZ):
                 error = response.f0_error_pct(f0, nominal)
                 print(f"f0_error_pct = {abs(error):.3f}")
