@@ -220,6 +220,40 @@ def bias_stage(folder, bias, band, own_nodesets, prefix):
     return loop
 
 
+def tap_offsets():
+    """The band controller's tap offset of each band, from its source, which benches/lib/tap_code.spi copies."""
+    found = dict(re.findall(r"TapOffsetBand(\d)\s*=\s*5'd(\d+)", (ROOT / "rtl" / "band_control.sv").read_text()))
+    if sorted(found) != ["0", "1", "2", "3"]:
+        raise StageError("rtl/band_control.sv does not give a tap offset for every band")
+    return {int(band): int(offset) for band, offset in found.items()}
+
+
+def band_taps(bias, bands):
+    """The string's tap of each band where the bias-loop deck sees the band only through it, else None.
+
+    That holds where the deck takes tap_code from benches/lib/tap_code.spi, with the code on its .param line,
+    and no other line names the band: then the loop alone is the same circuit in two bands with one tap.
+    """
+    params = [line for line in bias if line.lower().startswith(".param")]
+    codes = [match.group(1) for line in params for match in [re.search(r"(?i)\btrim_code\s*=\s*(\d+)\b", line)] if match]
+    tap_lines = [line for line in params if re.match(r"(?i)\.param\s+(tap_offset|tap_code)\s*=", line)]
+    naming = [line for line in bias if re.search(r"(?i)\bband\b", line) and not line.startswith("*")
+              and line not in tap_lines and not re.fullmatch(r"(?i)\.param(\s+\w+=[-+.\deE]+)*", line)]
+    # a parameter of the band that no element of the loop's deck uses (the compression tone) changes nothing
+    defined = {name.lower() for line in naming if line.lower().startswith(".param")
+               for name in re.findall(r"(\w+)\s*=", line)}
+    for _ in params:
+        defined |= {name.lower() for line in params if line not in tap_lines
+                    and any(re.search(rf"(?i)\b{name}\b", line) for name in defined)
+                    for name in re.findall(r"(\w+)\s*=", line)}
+    used = [line for line in bias if not line.lower().startswith(".param") and not line.startswith("*")
+            and any(re.search(rf"(?i)\b{name}\b", line) for name in defined)]
+    if len(codes) != 1 or len(tap_lines) != 2 or used or any(not line.lower().startswith(".param") for line in naming):
+        return None
+    offsets = tap_offsets()
+    return {band: min(int(codes[0]) + offsets[band], 31) for band in bands}
+
+
 def seed_nodesets(voltages, skip):
     """Node sets from a solved operating point, without the nodes that KLU or the held deck refuse."""
     return [f".nodeset {node}={value}" for node, value in voltages.items()
@@ -260,8 +294,14 @@ def stage_nodesets(folder, lines, bands, seeds=None):
         bias.append(instance)
     bias.append("cstage_vbn vbn 0 20p")
     has_band = any(re.match(r"(?i)\.param\b.*\bband\s*=", line) for line in lines)
-    loops = {band: bias_stage(folder, with_band(bias, band) if has_band else bias, band, own_nodesets, prefix)
-             for band in bands}
+    taps = band_taps(bias, bands) if has_band else None
+    loops, started = {}, {}
+    for band in bands:
+        # bands with the same tap share one start-up of the loop (bands 1 and 2 at offset 1)
+        key = taps[band] if taps else band
+        if key not in started:
+            started[key] = bias_stage(folder, with_band(bias, band) if has_band else bias, band, own_nodesets, prefix)
+        loops[band] = started[key]
 
     # 2. the rest with the bias lines held
     if instance is None:

@@ -74,3 +74,28 @@ def test_deck_temperature(monkeypatch):
     assert staging.deck_temperature(["r1 a 0 1k"]) == 85
     monkeypatch.delenv("SIGNOFF_TEMP")
     assert staging.deck_temperature(["r1 a 0 1k"]) == 27
+
+
+TAP_LINES = [".param tap_offset={band == 1 ? 1 : band == 2 ? 1 : band == 3 ? 2 : 0}",
+             ".param tap_code={min(trim_code + tap_offset, 31)}"]
+
+
+def test_band_taps_follow_the_controller_offsets():
+    bias = [".param noisy_source=1 band=0 trim_code=16", *TAP_LINES, "vt0 t0_drv 0 {tap_code}"]
+    assert staging.band_taps(bias, [0, 1, 2, 3]) == {0: 16, 1: 17, 2: 17, 3: 18}
+    assert staging.band_taps([".param band=0 trim_code=30", *TAP_LINES], [3]) == {3: 31}
+
+
+def test_band_taps_refuse_a_loop_that_sees_the_band_otherwise():
+    # an element of the loop's deck that takes the band through a parameter chain
+    chained = [".param band=0 trim_code=16", ".param foo={band}", ".param bar={2*foo}", "vt4 a 0 {bar}", *TAP_LINES]
+    assert staging.band_taps(chained, [0, 1]) is None
+    # an element that names the band itself
+    assert staging.band_taps([".param band=0 trim_code=16", "vt4 a 0 {band}", *TAP_LINES], [0, 1]) is None
+    # no tap_code.spi
+    assert staging.band_taps([".param band=0 trim_code=16", "vt4 a 0 1"], [0, 1]) is None
+
+
+def test_band_taps_ignore_a_band_parameter_that_no_element_uses():
+    bias = [".param band=0 trim_code=16", ".param f_tone={band==0 ? 4e6 : 12e6} dwell={8/f_tone}", *TAP_LINES]
+    assert staging.band_taps(bias, [1, 2]) == {1: 17, 2: 17}
