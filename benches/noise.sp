@@ -22,8 +22,9 @@ set wr_vecnames
 compose nominal values 4e6 6e6 8e6 12e6
 
 * Both sweeps span an octave either side of the band's nominal f0, which holds its -3 dB edges at every
-* corner and code; the post script fails a band whose edges fall outside. The default solver that .noise
-* needs takes about 1.1 s a point on this netlist, so the sweeps cover no more than that.
+* corner and code; the post script fails a band whose edges fall outside. In sign-off, staging runs the ac
+* sweep on KLU and the noise sweep on the default solver that .noise needs, which takes about 1.1 s a point
+* on this netlist, so the noise sweep covers no more than the band.
 foreach b 0 1 2 3
   alterparam band = $b
   reset

@@ -409,6 +409,27 @@ def unrolled(control, band):
     return result
 
 
+ANALYSES = ("ac", "dc", "noise", "op", "pz", "sens", "tf", "tran")
+
+
+def split_noise(folder, stem, band, circuit, steps, logs):
+    """Run the analyses ahead of a deck's noise line on KLU, and return the steps left for the default solver.
+
+    ngspice's .noise gives no output on KLU, and on the default solver an ac point of the channel costs
+    about 1.1 s against some 0.05 s on KLU. The steps from the first analysis up to the noise line run in a
+    deck of their own on KLU; the noise deck keeps the steps ahead of them (settings, sweep limits) and the
+    noise line with what follows it.
+    """
+    at = next(index for index, line in enumerate(steps) if line.split()[:1] == ["noise"])
+    first = next(index for index, line in enumerate(steps) if line.split()[:1] and line.split()[0].lower() in ANALYSES)
+    if first == at:
+        return steps
+    path = write_deck(folder, f"{stem}_ac_band{band}", f"{stem}, band {band}, the analyses ahead of .noise",
+                      circuit, steps[:at])
+    logs.append(simulate(folder, path))
+    return steps[:first] + steps[at:]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck", type=pathlib.Path)
@@ -430,12 +451,16 @@ def main():
         bands = [int(next(value for value in values if value).group(1))] if any(values) else [0]
 
     lines, nodesets = stage_nodesets(folder, lines, bands)
-    # ngspice runs .noise only with its default solver
+    # ngspice runs .noise only with its default solver (split_noise)
     noise = any(line.split()[:1] == ["noise"] for line in control)
     logs = []
     for band in bands:
-        path = write_deck(folder, f"{deck.stem}_band{band}", f"{deck.stem}, band {band}",
-                          with_band(lines, band) + nodesets[band], unrolled(control, band), klu=not noise)
+        circuit = with_band(lines, band) + nodesets[band]
+        steps = unrolled(control, band)
+        if noise:
+            steps = split_noise(folder, deck.stem, band, circuit, steps, logs)
+        path = write_deck(folder, f"{deck.stem}_band{band}", f"{deck.stem}, band {band}", circuit, steps,
+                          klu=not noise)
         logs.append(simulate(folder, path))
     (folder / "run.log").write_text("".join(logs))
     if args.post:

@@ -99,3 +99,19 @@ def test_band_taps_refuse_a_loop_that_sees_the_band_otherwise():
 def test_band_taps_ignore_a_band_parameter_that_no_element_uses():
     bias = [".param band=0 trim_code=16", ".param f_tone={band==0 ? 4e6 : 12e6} dwell={8/f_tone}", *TAP_LINES]
     assert staging.band_taps(bias, [1, 2]) == {1: 17, 2: 17}
+
+
+def test_split_noise_runs_the_analyses_ahead_of_noise_on_klu(tmp_path, monkeypatch):
+    written = []
+    monkeypatch.setattr(staging, "write_deck", lambda folder, name, title, lines, control, klu=True:
+                        written.append((name, control, klu)) or tmp_path / f"{name}.sp")
+    monkeypatch.setattr(staging, "simulate", lambda folder, path: "log\n")
+    steps = ["set b = 1", "let f_start = 2e6", "ac dec 100 $&f_start 8e6", "let gain = db(v(out))",
+             "wrdata ac.txt gain", "noise v(out) vsig dec 100 $&f_start 8e6", "setplot previous", "wrdata n.txt x"]
+    logs = []
+    left = staging.split_noise(tmp_path, "noise", 1, ["r1 a 0 1k"], steps, logs)
+    assert written == [("noise_ac_band1", steps[:5], True)]
+    assert left == ["set b = 1", "let f_start = 2e6", *steps[5:]]
+    assert logs == ["log\n"]
+    # a deck whose first analysis is the noise line runs whole on the default solver
+    assert staging.split_noise(tmp_path, "noise", 1, [], steps[:2] + steps[5:], logs) == steps[:2] + steps[5:]
