@@ -52,10 +52,15 @@ vsig sig 0 dc 0 ac 1
 {includes}
 .temp {temperature}
 .control
+* from a fifth of the band's nominal f0 to 2.5 times it: the -3 dB edges of every band lie inside at every
+* corner and temperature, down to f0 67 % low at slow_cold and 85 C, and an edge outside fails the search
+compose nominal values 4e6 6e6 8e6 12e6
 foreach b 0 1 2 3
   alterparam band = $b
   reset
-  ac dec 200 1e6 40e6
+  let f_start = nominal[$b]/5
+  let f_stop = nominal[$b]*2.5
+  ac dec 200 $&f_start $&f_stop
   let gain = db((v(out_p)-v(out_n))/(v(in_p)-v(in_n)))
   wrdata {name}_band{{$b}}.txt gain
 end
