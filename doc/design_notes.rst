@@ -756,3 +756,42 @@ switching post finds band 0 25.1 dB short after the first change. They stay near
 until the bias loop starts at slow_cold. The switching bench would then fall to about the tt figure,
 and starting it from the staged operating point (benches/staging.py) instead of a power-up would save
 its first 7 us as well, but that is not tried yet.
+
+The CI run outgrew its two hours
+--------------------------------
+
+A clean-clone CI run on 832b3d6 took 8 471 s on this machine's eight cores: 7 181 s in the spec stage of
+channel_filter, 1 059 s in its fault stage and 191 s for section_b, where CI allows two hours. Its bench jobs
+add up to 55 200 s (first to last file of each run folder, eight jobs at once). Three kinds of waste stood
+out, and none of them is a simulation that a row reads:
+
+- Failed tries of the staging's held op: 126 tries, about 8 100 s. Most were band 1 at 27 C, where Newton
+  from the deck's own node sets went to NaN and the transient op then stopped, three times, before the try
+  without those sets converged. In a scratch copy of band 1 of the ac bench at tt, a failed try took 41.6 s
+  and a start from the held op of band 0 converged in 26.5 s, so that start is now the second try.
+- The trim search stages the channel four times, at code 16 and 27 C and then at its pick at -40, 27 and
+  85 C. The last three now start each band's held op from the same band of the first, where plain Newton
+  converges: 9 to 13 s a band at -40 C (``signoff sim`` of the trim bench at tt on 2bfa40f), and 9.2 s
+  against 19.0 s with gmin stepping in a scratch copy at 85 C.
+- The noise bench ran its ac and noise sweeps from 1 to 40 MHz at 100 points a decade on the default solver
+  that .noise needs: 38 s for the op, 184 s for the ac sweep and 175 s for the noise sweep of one band, alone
+  on a core. Both sweeps now span an octave either side of the band's nominal f0 at the same density, and
+  the ac sweep runs on KLU in a deck of its own (on KLU, .noise writes no output).
+
+Bands 1 and 2 share a tap, and the bias loop alone sees the band only through it, so the staging runs three
+start-ups of the loop instead of four. Where the start-up stops at the kick's release, a 10 ns step is tried
+before the 2 ns step, and the trim search sweeps each band from f0/5 to 2.5 f0 instead of 1 to 40 MHz.
+
+The CI run on 9e26c0a, which has all of this but the last two changes, took 7 088 s: spec stage 6 128 s,
+fault stage 762 s, section_b 190 s. Its bench jobs add up to 45 600 s, with 85 failed tries of the held op
+(about 4 600 s) left, 30 of them in the cm_error bench, whose opened circuit still fails band 1 from the
+deck's sets and from band 0 before the try without sets converges. The figures are those of the run on
+832b3d6 except where a held op that had stopped now converges: f0_trimmed at slow_cold, all five samples of
+f0_trimmed_mismatch and sample 4 of gain_mismatch now have values (in signoff/pending), and noise moved by
+0.1 uVrms at most, from the narrower sweep's frequency grid. The trim search's narrower sweep moved the f0
+errors at slow_cold by 0.003 points at most (``signoff sim`` of the trim bench at slow_cold on c47a62e).
+
+The last job of the spec stage is function_trimmed at slow_cold. Its transient at code 4 spends about 1 000
+time points a microsecond in the kicked start-up (see above), and it starts only when compression at tt
+frees its job, 3 749 s into the stage. The transients of compression, switching, function and power are
+unchanged, since their 2 ns step holds their accuracy (see above).
