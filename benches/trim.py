@@ -150,11 +150,8 @@ def proxy_gm(folder, codes):
 
 def tap_offsets():
     """The band controller's tap offset of each band, read from its source, which the channel decks copy."""
-    text = (ROOT / "rtl" / "band_control.sv").read_text()
-    found = dict(re.findall(r"TapOffsetBand(\d)\s*=\s*5'd(\d+)", text))
-    if sorted(found) != [str(band) for band in BANDS]:
-        raise SystemExit("trim: rtl/band_control.sv does not give a tap offset for every band")
-    return [int(found[str(band)]) for band in BANDS]
+    offsets = staging.tap_offsets()
+    return [offsets[band] for band in BANDS]
 
 
 def tap(code, band, offsets):
