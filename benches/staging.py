@@ -178,12 +178,9 @@ def grounded_source_nodes(lines):
 def bias_stage(folder, bias, band, own_nodesets, prefix):
     """Node voltages of the bias loop alone after its start-up, in one band."""
     # The start-up transient stops with "timestep too small" in a few mismatch samples, at the moment the
-    # kick lets go (1.3 to 1.8 us); a finer step, then a transient operating point of the loop alone, get past
-    # it. A 10 ns step carried ac sample 10, band 1, through in 26.8 s, where the 2 ns step had taken 80 s, to
-    # the same voltages (scratch copy of the deck of the CI run on 9e26c0a), so it goes before the 2 ns step.
+    # kick lets go; a finer step, then a transient operating point of the loop alone, get past it.
     name = f"stage_bias_band{band}"
-    for attempt, analysis in enumerate(("tran 20n 20u uic", "tran 10n 20u uic", "tran 2n 20u uic",
-                                        "optran 0 0 0 100n 20u 0\nop")):
+    for attempt, analysis in enumerate(("tran 20n 20u uic", "tran 2n 20u uic", "optran 0 0 0 100n 20u 0\nop")):
         path = write_deck(folder, name, f"bias loop alone from its start-up, band {band}", bias,
                           [analysis, f"wrnodev {name}.ic"])
         try:
