@@ -779,17 +779,25 @@ out, and none of them is a simulation that a row reads:
   the ac sweep runs on KLU in a deck of its own (on KLU, .noise writes no output).
 
 Bands 1 and 2 share a tap, and the bias loop alone sees the band only through it, so the staging runs three
-start-ups of the loop instead of four. Where the start-up stops at the kick's release, a 10 ns step is tried
-before the 2 ns step, and the trim search sweeps each band from f0/5 to 2.5 f0 instead of 1 to 40 MHz.
+start-ups of the loop instead of four, and the trim search sweeps each band from f0/5 to 2.5 f0 instead of
+1 to 40 MHz.
 
-The CI run on 9e26c0a, which has all of this but the last two changes, took 7 088 s: spec stage 6 128 s,
+A 10 ns step tried before the 2 ns one, where the loop's start-up stops at the kick's release, is not in.
+It carried ac sample 10 through in 26.8 s against 80 s (scratch copy), but under the miller_to_ground fault
+at slow_cold the op that follows the start-up of band 3 then failed through every method in 175 s, where it
+had taken 1 s after the 2 ns step in the CI run on 9e26c0a, and the faulted loop bench then stopped in band 3
+(``signoff run ... --only faults`` on 5937880, whose faults at tt and fast_hot were caught; the run was ended
+by hand in the clean spec stage that follows).
+
+The CI run on 9e26c0a, which has all of this but the trim search's sweep, took 7 088 s: spec stage 6 128 s,
 fault stage 762 s, section_b 190 s. Its bench jobs add up to 45 600 s, with 85 failed tries of the held op
 (about 4 600 s) left, 30 of them in the cm_error bench, whose opened circuit still fails band 1 from the
 deck's sets and from band 0 before the try without sets converges. The figures are those of the run on
 832b3d6 except where a held op that had stopped now converges: f0_trimmed at slow_cold, all five samples of
 f0_trimmed_mismatch and sample 4 of gain_mismatch now have values (in signoff/pending), and noise moved by
 0.1 uVrms at most, from the narrower sweep's frequency grid. The trim search's narrower sweep moved the f0
-errors at slow_cold by 0.003 points at most (``signoff sim`` of the trim bench at slow_cold on c47a62e).
+errors by 0.003 points at most at slow_cold (``signoff sim`` of the trim bench on c47a62e) and moved the worst
+error at tt from 2.792 to 2.787 %, code 14 as before (``signoff sim`` on 5937880).
 
 The last job of the spec stage is function_trimmed at slow_cold. Its transient at code 4 spends about 1 000
 time points a microsecond in the kicked start-up (see above), and it starts only when compression at tt
