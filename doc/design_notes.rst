@@ -765,10 +765,10 @@ channel_filter, 1 059 s in its fault stage and 191 s for section_b, where CI all
 add up to 55 200 s (first to last file of each run folder, eight jobs at once). Three kinds of waste stood
 out, and none of them is a simulation that a row reads:
 
-- Failed tries of the staging's held op: 126 tries, about 8 100 s. Most were band 1 at 27 C, where Newton
-  from the deck's own node sets went to NaN and the transient op then stopped, three times, before the try
-  without those sets converged. In a scratch copy of band 1 of the ac bench at tt, a failed try took 41.6 s
-  and a start from the held op of band 0 converged in 26.5 s, so that start is now the second try.
+- Failed tries of the staging's held op: 126 tries, about 8 100 s, 69 of them in band 1. In band 1 of the
+  ac bench at tt, Newton from the deck's own node sets went to NaN and the transient op then stopped, three
+  times, before the try without those sets converged. In a scratch copy of that deck a failed try took
+  41.6 s and a start from the held op of band 0 converged in 26.5 s, so that start is now the second try.
 - The trim search stages the channel four times, at code 16 and 27 C and then at its pick at -40, 27 and
   85 C. The last three now start each band's held op from the same band of the first, where plain Newton
   converges: 9 to 13 s a band at -40 C (``signoff sim`` of the trim bench at tt on 2bfa40f), and 9.2 s
