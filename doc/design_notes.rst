@@ -776,7 +776,8 @@ out, and none of them is a simulation that a row reads:
 - The noise bench ran its ac and noise sweeps from 1 to 40 MHz at 100 points a decade on the default solver
   that .noise needs: 38 s for the op, 184 s for the ac sweep and 175 s for the noise sweep of one band, alone
   on a core. Both sweeps now span an octave either side of the band's nominal f0 at the same density, and
-  the ac sweep runs on KLU in a deck of its own (on KLU, .noise writes no output).
+  the ac sweep runs on KLU in a deck of its own: on KLU, .noise writes no output, and ``option sparse``
+  with ``reset`` inside one run left KLU in place (scratch copies of the noise deck of band 0).
 
 Bands 1 and 2 share a tap, and the bias loop alone sees the band only through it, so the staging runs three
 start-ups of the loop instead of four, and the trim search sweeps each band from f0/5 to 2.5 f0 instead of
