@@ -269,8 +269,8 @@ def nodeset_voltages(nodesets):
 def stage_nodesets(folder, lines, bands, seeds=None):
     """Node sets of the whole deck for every band.
 
-    seeds, where given, holds the voltages of each band from an earlier staging of the same circuit in the
-    same run (another code or temperature): the held op of that band starts from them first. Without seeds,
+    seeds, where given, holds the node sets that an earlier staging of the same circuit in the same run
+    returned (another code or temperature): the held op of each band starts from them first. Without seeds,
     a band after the first that fails from the deck's own node sets starts next from the held op of the band
     before it. Either start only places Newton: the operating point is the deck's own, and where Newton
     fails from it the other tries follow.
@@ -337,7 +337,7 @@ def stage_nodesets(folder, lines, bands, seeds=None):
     held_nodes = grounded_source_nodes(lines)
 
     bias_nodes = {f"v({prefix}{net})" for net in BIAS_LINES}
-    previous = None
+    held = {}
     for band in bands:
         band_lines = with_band(held_lines, band) if has_band else held_lines
         band_lines = [" ".join([".param"] + [f"stage_{net}={loops[band][f'v({net})']}" for net in BIAS_LINES]),
@@ -351,9 +351,10 @@ def stage_nodesets(folder, lines, bands, seeds=None):
         # band 1 going where they stopped (scratch runs on 832b3d6), so it comes second.
         tries = [(band_lines, method) for method in methods] + [(bare, [FALLBACK, "op"])]
         if seeds and seeds.get(band):
-            tries.insert(0, (bare + seed_nodesets(seeds[band], held_nodes | bias_nodes), [FALLBACK, "op"]))
-        elif previous:
-            tries.insert(1, (bare + seed_nodesets(previous, held_nodes | bias_nodes), [FALLBACK, "op"]))
+            tries.insert(0, (bare + seed_nodesets(nodeset_voltages(seeds[band]), held_nodes | bias_nodes),
+                             [FALLBACK, "op"]))
+        elif held:
+            tries.insert(1, (bare + seed_nodesets(held[list(held)[-1]], held_nodes | bias_nodes), [FALLBACK, "op"]))
         for attempt, (deck, method) in enumerate(tries):
             path = write_deck(folder, f"stage_held_band{band}", f"the deck with its bias lines held, band {band}",
                               deck, method + [f"wrnodev stage_band{band}.ic"])
@@ -365,7 +366,7 @@ def stage_nodesets(folder, lines, bands, seeds=None):
                 failure = error
         else:
             raise failure
-        previous = node_voltages(folder / f"stage_band{band}.ic")
+        held[band] = node_voltages(folder / f"stage_band{band}.ic")
     nodesets = {}
     for band in bands:
         voltages = {}
@@ -375,7 +376,7 @@ def stage_nodesets(folder, lines, bands, seeds=None):
                 continue
             if name in BIAS_LINES or name.startswith("xbias."):
                 voltages[f"v({prefix}{name})"] = value
-        voltages.update((node, value) for node, value in node_voltages(folder / f"stage_band{band}.ic").items()
+        voltages.update((node, value) for node, value in held[band].items()
                         if node not in bias_nodes and "vstage" not in node)
         # ngspice's own internal nodes (ey_int1 of a controlled source) take no node set under KLU
         nodesets[band] = [f".nodeset {node}={value}" for node, value in voltages.items()

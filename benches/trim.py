@@ -88,8 +88,7 @@ def channel_f0(folder, code, temperature, seeds=None):
     deck.write_text(channel_deck(code, temperature, name))
     lines, control = staging.split_deck(deck)
     lines = with_code(lines, code)
-    lines, nodesets = staging.stage_nodesets(
-        folder, lines, BANDS, seeds and {band: staging.nodeset_voltages(seeds[band]) for band in BANDS})
+    lines, nodesets = staging.stage_nodesets(folder, lines, BANDS, seeds)
     for band in BANDS:
         path = staging.write_deck(folder, f"{name}_b{band}", f"trim evaluation, code {code}, {temperature} C, band {band}",
                                   staging.with_band(lines, band) + nodesets[band], staging.unrolled(control, band))
