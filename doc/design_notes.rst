@@ -800,6 +800,11 @@ f0_trimmed_mismatch and sample 4 of gain_mismatch now have values (in signoff/pe
 errors by 0.003 points at most at slow_cold (``signoff sim`` of the trim bench on c47a62e) and moved the worst
 error at tt from 2.792 to 2.787 %, code 14 as before (``signoff sim`` on 5937880).
 
+That figure is not a steady one. A later CI run on b493adc, whose noise and ac benches are those of
+9e26c0a, reached the loop jobs 2 789 s into the spec stage against 2 151 s, and its noise job at tt took
+974 s against 661 s, with nothing else running on the machine for most of it (ended unfinished when the
+session stopped). So the whole run can exceed the two hours, and the CI time is still an open risk.
+
 The last job of the spec stage is function_trimmed at slow_cold. Its transient at code 4 spends about 1 000
 time points a microsecond in the kicked start-up (see above), and it starts only when compression at tt
 frees its job, 3 749 s into the stage. The transients of compression, switching, function and power are
