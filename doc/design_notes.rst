@@ -802,7 +802,7 @@ error at tt from 2.792 to 2.787 %, code 14 as before (``signoff sim`` on 5937880
 
 That figure is not a steady one. A later CI run on b493adc, whose noise and ac benches are those of
 9e26c0a, reached the loop jobs 2 789 s into the spec stage against 2 151 s, and its noise job at tt took
-974 s against 661 s, with nothing else running on the machine for most of it (ended unfinished when the
+974 s against 661 s; one extra bench job ran beside it in its first 21 minutes only (ended unfinished when the
 session stopped). So the whole run can exceed the two hours, and the CI time is still an open risk.
 
 The last job of the spec stage is function_trimmed at slow_cold. Its transient at code 4 spends about 1 000
