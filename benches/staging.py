@@ -175,6 +175,23 @@ def grounded_source_nodes(lines):
             for node in line.split()[1:3] if "0" in line.split()[1:3] and node != "0"}
 
 
+def source_held_nodes(lines):
+    """Nodes that voltage sources hold against ground, directly or through other such nodes.
+
+    A start from another band's op leaves these out: in the cm_error bench a node set on its sense node, a
+    0 V source below vdd, made KLU refuse the deck ("the needed element doesn't exist in the matrix") in
+    each band where it was tried in the CI run on 9e26c0a (found by halving the node sets in a scratch copy).
+    """
+    held = {"v(0)"}
+    sources = [[f"v({node.lower()})" for node in line.split()[1:3]] for line in lines
+               if (element(line) or "").startswith("v")]
+    while True:
+        more = {node for pair in sources if set(pair) & held for node in pair} - held
+        if not more:
+            return held - {"v(0)"}
+        held |= more
+
+
 def bias_stage(folder, bias, band, own_nodesets, prefix):
     """Node voltages of the bias loop alone after its start-up, in one band."""
     # The start-up transient stops with "timestep too small" in a few mismatch samples, at the moment the
@@ -254,11 +271,22 @@ def band_taps(bias, bands):
     return {band: min(int(codes[0]) + offsets[band], 31) for band in bands}
 
 
+def idle(node, value):
+    """A resistor's self-heating node at 0 K, where Newton starts anyway.
+
+    About a third of the channel's node sets are these (888 of 2 869 in the ac bench), and ngspice's cost
+    of holding node sets in the first Newton iterations grows with their number times the circuit's nodes:
+    0.96 s an iteration with all of them against 0.69 s without these, and 22 ms with none, on KLU (scratch
+    copy of the ac deck of band 1 at tt, CI run on 9e26c0a).
+    """
+    return node.endswith(".dt)") and float(value) == 0
+
+
 def seed_nodesets(voltages, skip):
     """Node sets from a solved operating point, without the nodes that KLU or the held deck refuse."""
     return [f".nodeset {node}={value}" for node, value in voltages.items()
             if node not in skip and "vstage" not in node and "xbias." not in node
-            and not re.search(r"_int\d+\)$", node)]
+            and not re.search(r"_int\d+\)$", node) and not idle(node, value)]
 
 
 def nodeset_voltages(nodesets):
@@ -324,7 +352,11 @@ def stage_nodesets(folder, lines, bands, seeds=None):
     temperature = deck_temperature(held_lines)
     methods = [[FALLBACK, "op"]]
     if temperature != 27:
-        methods.append([FALLBACK, f"dc temp 27 {temperature:g} {(temperature - 27) / 8:g}"])
+        # At slow_cold Newton from the deck's own node sets failed in every band of the five staged benches
+        # that list their tries (ac, noise, compression, cmfb, cm_error), and the sweep converged wherever
+        # it came next (CI run on 9e26c0a), so below 27 C the sweep goes first.
+        sweep = [FALLBACK, f"dc temp 27 {temperature:g} {(temperature - 27) / 8:g}"]
+        methods.insert(0 if temperature < 27 else 1, sweep)
     # The transient op of some mismatch samples stops with "timestep too small"; 1 fF from every node to
     # ground carries it through and leaves the DC solution as it is.
     methods.append([CSHUNT, FALLBACK, "op"])
@@ -335,6 +367,7 @@ def stage_nodesets(folder, lines, bands, seeds=None):
     # A node that a source holds against ground needs no node set, and KLU refuses one on a node that
     # nothing else touches.
     held_nodes = grounded_source_nodes(lines)
+    seed_skip = source_held_nodes(lines) | held_nodes
 
     bias_nodes = {f"v({prefix}{net})" for net in BIAS_LINES}
     held = {}
@@ -351,10 +384,16 @@ def stage_nodesets(folder, lines, bands, seeds=None):
         # band 1 going where they stopped (scratch runs on 832b3d6), so it comes second.
         tries = [(band_lines, method) for method in methods] + [(bare, [FALLBACK, "op"])]
         if seeds and seeds.get(band):
-            tries.insert(0, (bare + seed_nodesets(nodeset_voltages(seeds[band]), held_nodes | bias_nodes),
+            tries.insert(0, (bare + seed_nodesets(nodeset_voltages(seeds[band]), seed_skip | bias_nodes),
                              [FALLBACK, "op"]))
         elif held:
-            tries.insert(1, (bare + seed_nodesets(held[list(held)[-1]], held_nodes | bias_nodes), [FALLBACK, "op"]))
+            # The band before goes second, and first in band 1 from 27 C up: in the CI run on 9e26c0a the
+            # deck's own node sets failed in band 1 of 27 staged runs, and there the band before converged
+            # next in 17. Below 27 C the sweep from the deck's own sets stays first: at slow_cold it converged
+            # in every band where it was tried, and the band before failed in some (compression, band 1).
+            first = band == 1 and temperature >= 27
+            tries.insert(0 if first else 1,
+                         (bare + seed_nodesets(held[list(held)[-1]], seed_skip | bias_nodes), [FALLBACK, "op"]))
         for attempt, (deck, method) in enumerate(tries):
             path = write_deck(folder, f"stage_held_band{band}", f"the deck with its bias lines held, band {band}",
                               deck, method + [f"wrnodev stage_band{band}.ic"])
@@ -380,17 +419,25 @@ def stage_nodesets(folder, lines, bands, seeds=None):
                         if node not in bias_nodes and "vstage" not in node)
         # ngspice's own internal nodes (ey_int1 of a controlled source) take no node set under KLU
         nodesets[band] = [f".nodeset {node}={value}" for node, value in voltages.items()
-                          if node not in held_nodes and not re.search(r"_int\d+\)$", node)]
+                          if node not in held_nodes and not re.search(r"_int\d+\)$", node) and not idle(node, value)]
     return lines, nodesets
 
 
 def unrolled(control, band):
     """The deck's control lines for one band: its foreach over the bands opened, its optran lines replaced."""
-    result, depth, band_loop = [f"set b = {band}", FALLBACK], 0, None
+    result, depth, band_loop, band_set = [f"set b = {band}", FALLBACK], 0, None, False
     for line in control:
         words = line.split()
         keyword = words[0].lower() if words else ""
         if keyword == "optran" or keyword == "set" and words[1:2] == ["num_threads=1"]:
+            continue
+        # The run's circuit already carries the band (with_band), so the loop's own change of band and the
+        # reset that applies it would only parse the same circuit a second time, about 6 s of a 25 s ac run.
+        if band_loop is not None and depth == band_loop and re.fullmatch(r"(?i)alterparam\s+band\s*=\s*\$b", line.strip()):
+            band_set = True
+            continue
+        if keyword == "reset" and band_set:
+            band_set = False
             continue
         if keyword == "reset":
             result += [line, line[:len(line) - len(line.lstrip())] + FALLBACK]

@@ -28,8 +28,10 @@ def test_band_loop_opened_and_optran_dropped():
     assert lines[0] == "set b = 2"
     assert not any(line.split()[:2] == ["foreach", "b"] for line in lines)
     assert not any(line.strip().startswith("optran 0 0 0") for line in lines)
-    # Newton with a short transient fallback after every reset
-    assert lines[lines.index("  reset") + 1].strip() == staging.FALLBACK
+    # the run's circuit carries the band, so the loop's own band change and its reset go; Newton with a
+    # short transient fallback heads the run
+    assert lines[1] == staging.FALLBACK
+    assert not any(line.strip() in ("reset", "alterparam band = $b") for line in lines)
     assert "set num_threads=1" not in lines
     # the inner loop and the if keep their own ends, the band loop's end goes
     assert sum(line.strip() == "end" for line in lines) == 2
@@ -40,6 +42,13 @@ def test_other_loops_stay():
     control = ["foreach s 0 0.05", "  reset", "  optran 0 0 0 100n 80u 0", "  op", "end"]
     assert staging.unrolled(control, 0) == ["set b = 0", staging.FALLBACK, "foreach s 0 0.05", "  reset",
                                             "  " + staging.FALLBACK, "  op", "end"]
+
+
+def test_reset_after_another_change_stays():
+    control = ["foreach b 0 1", "  alterparam band = $b", "  reset", "  alterparam swing = 1", "  reset",
+               "  optran 0 0 0 100n 80u 0", "  op", "end"]
+    assert staging.unrolled(control, 1) == ["set b = 1", staging.FALLBACK, "  alterparam swing = 1", "  reset",
+                                            "  " + staging.FALLBACK, "  op"]
 
 
 def test_band_parameter_set():
@@ -115,3 +124,8 @@ def test_split_noise_runs_the_analyses_ahead_of_noise_on_klu(tmp_path, monkeypat
     assert logs == ["log\n"]
     # a deck whose first analysis is the noise line runs whole on the default solver
     assert staging.split_noise(tmp_path, "noise", 1, [], steps[:2] + steps[5:], logs) == steps[:2] + steps[5:]
+
+
+def test_source_held_nodes_follow_a_chain_of_sources():
+    lines = ["vdd vdd 0 1.2", "vsense vdd sense 0", "vprobe a b 0", "r1 sense a 1k", "vsig 0 sig 1"]
+    assert staging.source_held_nodes(lines) == {"v(vdd)", "v(sense)", "v(sig)"}
