@@ -41,14 +41,20 @@ set wr_singlescale
 set wr_vecnames
 compose tone values 4e6 6e6 8e6 12e6
 
-* Gear's numerical damping lowers the gain at f0 as the step grows, most at the large amplitudes and in the
-* 4 MHz band, so the step stays at 2 ns in every band and is not scaled with the tone period.
+* Trapezoidal integration, with the step held to a fortieth of the tone period. Gear's numerical damping
+* lowers the gain at f0 as the step grows: at the 2 ns step that Gear needed in the 4 MHz band, the 12 MHz
+* band read 0.04 to 0.22 dB low against the trapezoidal rule, which has no such damping. In the 4 MHz band
+* the trapezoidal rule at T/40 and T/80 and Gear at 2 ns agree within 0.3 mV on the 1 dB input (57.57,
+* 57.26 and 57.37 mV at tt), at a third of Gear's time points (scratch copies of the staged decks of the CI
+* run on 9e26c0a).
 foreach b 0 1 2 3
   alterparam band = $b
   reset
   optran 0 0 0 100n 80u 0
+  option method=trap
   let tstop = 64/tone[$b]
-  tran 2n $&tstop
+  let tmax = 1/(40*tone[$b])
+  tran 2n $&tstop 0 $&tmax
   let vin = v(in_p)-v(in_n)
   let vout = v(out_p)-v(out_n)
   wrdata compression_band{$b}.txt vin vout
