@@ -809,3 +809,41 @@ The last job of the spec stage is function_trimmed at slow_cold. Its transient a
 time points a microsecond in the kicked start-up (see above), and it starts only when compression at tt
 frees its job, 3 749 s into the stage. The transients of compression, switching, function and power are
 unchanged, since their 2 ns step holds their accuracy (see above).
+
+The bench jobs cut again
+------------------------
+
+The CI run on 86a1511 did not finish in two hours on the CI machine: its spec stage took 6 693 s, and
+compression at slow_cold reached the bench's 45-minute limit there (2 479 s on this machine in the run on
+9e26c0a). The bench jobs were cut again, with no row, limit or gate changed:
+
+- The staged decks no longer parse their circuit twice. The run's circuit already carries its band, so the
+  band loop's own ``alterparam band`` and ``reset`` went: ``reset`` parsed the whole channel a second time,
+  5.9 s of a 25 s ac run (``rusage`` in a scratch copy of the ac deck of band 1 at tt).
+- ngspice holds every node set in the first Newton iterations of each op, and that costs about the number
+  of node sets times the circuit's nodes: 0.96 s an iteration on KLU with the 2 869 node sets of the ac
+  deck against 22 ms with none, and 6.5 s an iteration on the default solver that the noise sweep needs
+  (scratch copies of the ac and noise decks of band 1 and band 0 at tt). Every op with node sets pays it,
+  and the cmfb, tied_x and cm_error benches run one with every ac sweep. The 888 self-heating nodes of the
+  resistors, always at 0 K, no longer take a node set (0.69 s an iteration). Leaving out the node sets of
+  section B's nets instead stopped Newton (3 419 iterations), so the others stay.
+- The order of the held op's tries follows the failures of the run on 9e26c0a (about 4 400 s of failed
+  tries): below 27 C the temperature sweep from 27 C goes first, since Newton from the deck's own node
+  sets failed in every band at slow_cold and the sweep converged wherever it was tried, and in band 1 the
+  start from band 0 goes first. In the cm_error bench that start never ran: its node set on the sense
+  node, which a 0 V source holds at vdd, made KLU refuse the deck. Nodes that sources hold are now left
+  out of such a start, and in a scratch copy band 1 then converged in 18.6 s to the op that the try
+  without node sets had found (within 1 uV).
+- The compression bench integrates by the trapezoidal rule with its step held to a fortieth of the tone
+  period. Gear at 2 ns, the step that its damping needed in the 4 MHz band, read the 12 MHz band 0.04 dB (tt) to
+  0.22 dB (slow_cold) low against the trapezoidal rule, and in the 4 MHz band the trapezoidal rule at T/40
+  and T/80 and Gear at 2 ns gave 57.57, 57.26 and 57.37 mV at tt (scratch copies of the staged decks of
+  the run on 9e26c0a). The 4 MHz band now takes a third of the time points, and the bench at slow_cold
+  ran in 21 minutes beside five other jobs (``signoff sim`` on 6d6a1b6: 62.48 to 68.18 mV).
+
+Two other cuts were tried and are not in. The bias loop alone does not converge reliably by Newton, from
+the design's node sets (the latched state in band 3 at tt, another state in band 0 at fast_hot, no
+convergence at slow_cold) nor from the same band's loop at 27 C (no convergence at slow_cold), so every
+staging still starts the loop up. A 10 ns step limit in the power bench left the figure where it was
+(2.19932 against 2.19936 mW) but still took 7 174 time points, since the clock's edges and the error
+control set the step there.
