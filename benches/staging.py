@@ -381,7 +381,8 @@ def stage_nodesets(folder, lines, bands, seeds=None):
         # From a solved op of this circuit: the same band at another code or temperature converges by plain
         # Newton (9 s against 19 s with gmin stepping at tt, 85 C), so it goes first. The band before it
         # still needs gmin stepping and is slower than the deck's own sets where those work, but it got
-        # band 1 going where they stopped (scratch runs on 832b3d6), so it comes second.
+        # band 1 going where they stopped (scratch runs on 832b3d6), so it comes after them except where
+        # they mostly fail (below).
         tries = [(band_lines, method) for method in methods] + [(bare, [FALLBACK, "op"])]
         if seeds and seeds.get(band):
             tries.insert(0, (bare + seed_nodesets(nodeset_voltages(seeds[band]), seed_skip | bias_nodes),
@@ -394,6 +395,13 @@ def stage_nodesets(folder, lines, bands, seeds=None):
             first = band == 1 and temperature >= 27
             tries.insert(0 if first else 1,
                          (bare + seed_nodesets(held[list(held)[-1]], seed_skip | bias_nodes), [FALLBACK, "op"]))
+            # In band 1 the try without the deck's own node sets comes next: in the CI run on ad0692c it
+            # converged in mismatch sample 5 of the ac, trim and cm_error benches after the band before and
+            # the deck's own sets had failed four times (about 270 s in the cm_error bench, the last job of
+            # the spec stage), and in the run on 9e26c0a it failed only where every try failed (cm_error,
+            # sample 4).
+            if first:
+                tries.insert(1, tries.pop())
         for attempt, (deck, method) in enumerate(tries):
             path = write_deck(folder, f"stage_held_band{band}", f"the deck with its bias lines held, band {band}",
                               deck, method + [f"wrnodev stage_band{band}.ic"])

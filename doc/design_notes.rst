@@ -847,3 +847,37 @@ convergence at slow_cold) nor from the same band's loop at 27 C (no convergence 
 staging still starts the loop up. A 10 ns step limit in the power bench left the figure where it was
 (2.19932 against 2.19936 mW) but still took 7 174 time points, since the clock's edges and the error
 control set the step there.
+
+The CI run on ad0692c, which has all of the above, took 6 528 s: spec stage 5 422 s, fault stage 921 s,
+and the build, the tests and section_b together 185 s. The failed tries of the held op fell from 85 to 18,
+and the jobs took, against the run on 9e26c0a:
+
+=================  ==================  ==================
+bench              9e26c0a             ad0692c
+=================  ==================  ==================
+trim               864 to 1 294 s      821 to 1 230 s
+ac                 217 to 650 s        175 to 493 s
+noise              612 to 952 s        555 to 644 s
+compression        2 169 to 2 479 s    1 158 to 1 270 s
+=================  ==================  ==================
+
+The trim search gained least: its later stagings still start the bias loop up at each temperature, and at
+-40 C that start-up often needs the 2 ns step after the 20 ns one stopped. The spec stage now ends on
+function_trimmed at slow_cold (started 2 659 s into the stage, against 3 748 s, and now 2 555 s long
+because of the kicked start-up) and on cm_error at mismatch sample 5, whose held op in band 1 failed four
+times before the try without the deck's own node sets converged. Only f0 and compression figures moved:
+the trim search's f0 errors by 0.005 points at most (tt 2.787 %, fast_hot 1.592 %), and compression by the
+trapezoidal rule (tt 47.76 to 57.57 mV, slow_cold 62.48 to 68.18 mV, fast_hot 28.83 to 45.59 mV, its
+4 MHz band still below the row). Sample 4 of cm_error_mismatch, whose held op in band 1 had stopped, now
+reads 317.5 mV (in signoff/pending).
+
+The fault stage took 921 s against 762 s, 900 s of it the miller_to_ground fault's loop bench at slow_cold,
+where each of the three start-ups of the uncompensated loop stops at the 20 ns step before the 2 ns step
+carries it. A whole run of 6 528 s leaves about 10 % of the two hours, and the spec stage of the same
+benches has run about 10 % slower on another machine, so the CI time is still a risk.
+
+After that run the try without the deck's own node sets comes second in band 1, after the start from band
+0, since it was the try that converged in sample 5. With it, ``signoff sim`` of the cm_error bench at tt
+with five samples and of the loop bench at tt and fast_hot gave every figure of the CI run again; sample 5
+of cm_error took 362 s beside six other jobs, with one failed try, and the loop bench's band 1 now
+converges on that try where the deck's own sets had (294 and 269 s). The whole CI was not run again.
