@@ -96,7 +96,7 @@ time goes. That is within the two hours that CI allows, but not by much, and the
 about 10 % slower on another machine. One change came after that run: in band 1 the staging's held op now
 tries the circuit without the deck's own node sets second (design notes, "The bench jobs cut again"); the
 cm_error bench at tt with its five samples and the loop bench at tt and fast_hot gave the run's figures again
-with it (`signoff sim` on ad0692c's successor, cm_error sample 5 in 362 s).
+with it (`signoff sim` on e28cf04, cm_error sample 5 in 362 s).
 
 ## Running it
 
