@@ -876,8 +876,8 @@ where each of the three start-ups of the uncompensated loop stops at the 20 ns s
 carries it. A whole run of 6 528 s leaves about 10 % of the two hours, and the spec stage of the same
 benches has run about 10 % slower on another machine, so the CI time is still a risk.
 
-After that run the try without the deck's own node sets comes second in band 1, after the start from band
-0, since it was the try that converged in sample 5. With it, ``signoff sim`` of the cm_error bench at tt
-with five samples and of the loop bench at tt and fast_hot (on e28cf04) gave every figure of the CI run again; sample 5
-of cm_error took 362 s beside six other jobs, with one failed try, and the loop bench's band 1 now
+After that run the try without the deck's own node sets comes second in band 1, after the start from band 0,
+since it was the try that converged in sample 5. With it, ``signoff sim`` of the cm_error bench at tt with
+five samples and of the loop bench at tt and fast_hot (on e28cf04) gave every figure of the CI run again;
+sample 5 of cm_error took 362 s beside six other jobs, with one failed try, and the loop bench's band 1 now
 converges on that try where the deck's own sets had (294 and 269 s). The whole CI was not run again.
