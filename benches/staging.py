@@ -367,7 +367,8 @@ def stage_nodesets(folder, lines, bands, seeds=None):
     # A node that a source holds against ground needs no node set, and KLU refuses one on a node that
     # nothing else touches.
     held_nodes = grounded_source_nodes(lines)
-    seed_skip = source_held_nodes(lines) | held_nodes
+    # a start from another op sets none on a node that sources hold, through other sources too
+    seed_skip = source_held_nodes(lines)
 
     bias_nodes = {f"v({prefix}{net})" for net in BIAS_LINES}
     held = {}
@@ -388,20 +389,20 @@ def stage_nodesets(folder, lines, bands, seeds=None):
             tries.insert(0, (bare + seed_nodesets(nodeset_voltages(seeds[band]), seed_skip | bias_nodes),
                              [FALLBACK, "op"]))
         elif held:
-            # The band before goes second, and first in band 1 from 27 C up: in the CI run on 9e26c0a the
-            # deck's own node sets failed in band 1 of 27 staged runs, and there the band before converged
-            # next in 17. Below 27 C the sweep from the deck's own sets stays first: at slow_cold it converged
-            # in every band where it was tried, and the band before failed in some (compression, band 1).
-            first = band == 1 and temperature >= 27
-            tries.insert(0 if first else 1,
-                         (bare + seed_nodesets(held[list(held)[-1]], seed_skip | bias_nodes), [FALLBACK, "op"]))
-            # In band 1 the try without the deck's own node sets comes next: in the CI run on ad0692c it
-            # converged in mismatch sample 5 of the ac, trim and cm_error benches after the band before and
-            # the deck's own sets had failed four times (about 270 s in the cm_error bench, the last job of
-            # the spec stage), and in the run on 9e26c0a it failed only where every try failed (cm_error,
-            # sample 4).
-            if first:
-                tries.insert(1, tries.pop())
+            before = (bare + seed_nodesets(held[list(held)[-1]], seed_skip | bias_nodes), [FALLBACK, "op"])
+            if band == 1 and temperature >= 27:
+                # Band 1 from 27 C up: the band before, then the try without the deck's own node sets, then
+                # those sets. In the CI run on 9e26c0a the deck's own sets failed in band 1 of 27 staged runs,
+                # and there the band before converged next in 17; in the run on ad0692c the try without them
+                # converged in mismatch sample 5 of the ac, trim and cm_error benches after four failed tries
+                # (about 270 s in the cm_error bench, the last job of the spec stage), and in the run on
+                # 9e26c0a it failed only where every try failed (cm_error, sample 4).
+                tries = [before, tries.pop()] + tries
+            else:
+                # Elsewhere the band before goes second. Below 27 C the sweep from the deck's own sets stays
+                # first: at slow_cold it converged in every band where it was tried, and the band before
+                # failed in some (compression, band 1).
+                tries.insert(1, before)
         for attempt, (deck, method) in enumerate(tries):
             path = write_deck(folder, f"stage_held_band{band}", f"the deck with its bias lines held, band {band}",
                               deck, method + [f"wrnodev stage_band{band}.ic"])

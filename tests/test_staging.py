@@ -129,3 +129,8 @@ def test_split_noise_runs_the_analyses_ahead_of_noise_on_klu(tmp_path, monkeypat
 def test_source_held_nodes_follow_a_chain_of_sources():
     lines = ["vdd vdd 0 1.2", "vsense vdd sense 0", "vprobe a b 0", "r1 sense a 1k", "vsig 0 sig 1"]
     assert staging.source_held_nodes(lines) == {"v(vdd)", "v(sense)", "v(sig)"}
+
+
+def test_source_held_nodes_hold_every_grounded_source_node():
+    lines = ["vdd vdd 0 1.2", "vss vss 0 0", "vsense vdd sense 0", "vt t_drv 0 1", "rt t_drv t 1k"]
+    assert staging.grounded_source_nodes(lines) <= staging.source_held_nodes(lines)
