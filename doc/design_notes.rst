@@ -615,6 +615,16 @@ edited). The order of the devices alone chose the state, so the operating point 
 unique. The cell keeps m=2 until the second state is removed from the loop; the cause was not traced
 further.
 
+The CCCII slice has the same defect in eight places, which the netlist of the CI run on ad0692c shows
+(read after that run): its degeneration resistors XRD1, XRD2, XRF2, XRN2, XRX1 and XRX2 are rppd
+instances with m=units, and XRZ1 and XRZ2 have m=zratio*units. The slices of 2 and 4 units in the banks of
+section A, whose Z ratios reach 4.5, are therefore one resistor multiplied up to 18 times, with one
+mismatch draw for all of its copies; section B is simulated as drawn and extracted, with its resistors
+one by one. The cause is that the slice scales by parameter rather than by drawn copies. The fix is to
+draw the scaled slices' resistors as separate instances, typed out by a script like the trim string's;
+it is not in, because it changes section A's operating points and needs a whole CI run that did not fit
+in this round, so the item is in signoff/pending.
+
 Benches that stopped in the CI run on 702740d
 ---------------------------------------------
 
